@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases by hand from the kit's model files and reported only faults they could show.
+A second reading of the plan added case H1.
+Each finding below has its failing case, its severity, the fix taken into the design, and the bench or run that covers it.
+No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Switching the mirror devices themselves: a one-cycle pulse at -80 nA keeps 40 to 70 fC of channel charge, 1.8 to 3 nA of error, and the error depends on pulse length.
+     - blocks conversion and model agreement
+     - Mirror devices always on, output and dump cascodes for each source, switches at the cascodes' sources.
+     - bench pulse (1, 2, 5 and 8 cycle pulses, row pulse_charge), bench conv at -80 and +80 nA
+   * - R2
+     - Loop crossover next to the folding pole at ss_cold, and gm*R_ISO near 1 at ff_hot with the first tail current.
+     - blocks ota_phase_margin
+     - C_S = 2 pF from SUM to VSS, tail 3.3 uA for gm*R_ISO >= 2 at 65 kOhm.
+     - bench ota at every corner (margin, mid-band loop gain, crossover), crossing runs in doc/ota_crossings.rst
+   * - R3
+     - Reconstruction reading D as 0/1 gives 62.5 nA at zero input.
+     - blocks conversion
+     - D counts +1 high and -1 low, so the sum is 2*n1 - N.
+     - tests/test_reconstruct.py (patterns 1100, 11110, 00001, sign-swapped, empty, truncated, garbled)
+   * - R4
+     - Below -125 nA D stays low, no window opens and the 4095-cycle close never runs.
+     - out of range, no flag
+     - The counter counts cycles since the last rising edge and flags over-range with D's level.
+     - not yet built (window counter RTL and its bench)
+   * - R5
+     - A reset decision flip-flop saturates the integrator and drags the electrode for about 46 ms.
+     - breaks electrode hold
+     - The decision flip-flop has RESET_B tied to VDDD; RSTN clears the counter only.
+     - blocks/ostium.spice; the RSTN conv case and the logic bench are not yet built (counter RTL)
+   * - R6
+     - Imbalance budget missed the kit's sigma(beta) and absolute sigma(W) terms and the rise of gm/ID at -40 C.
+     - blocks iref_imbalance
+     - Shared bias leg, every mirror device as eight or more separately instanced series segments, WL >= 250 um2, systematic <= 0.5 nA.
+     - bench iref, 30 samples at every corner; the 300-sample make target is not yet run
+   * - R7
+     - Starting SUM at VINT charges the 5 nF electrode by the OTA offset, 2.5 nA per mV in the first window.
+     - costs accuracy
+     - Each transient deck finds SUM's equilibrium from a unity-gain copy of the integrator and starts there.
+     - benches/loop.spice; conv at tt with 64 and 900 lead-in cycles (make leadin)
+   * - R8
+     - R_ISO range ignored rhigh's temperature coefficient: 65 kOhm at ff_hot, 144 kOhm at ss_cold.
+     - costs margin
+     - The OTA is sized at 65 kOhm.
+     - bench ota at ff_hot and ss_cold
+   * - R9
+     - The whole 2048-cycle conversion may not fit the run-time limit.
+     - blocks conversion_full
+     - The simulator's rate is measured and recorded; conv_full must fit 20 minutes of one thread.
+     - timed conv run, rate in README.md
+   * - R10
+     - INL stretch misses on the plan's own numbers (0.26 nA against 0.2 nA).
+     - stretch only
+     - None to the limit; INL is taken from the mean of 16 conversions at each input.
+     - not yet built (model)
+   * - H1
+     - Hold path from the decision flip-flop to the window counter: D launched 0.2 ns after CLK and a counter clock tree of 0.3 ns lets the stored previous D take the new value on the same edge, so rising edges are missed. Icarus has no such skew and the flow sees D only as an input port.
+     - windows fail to open or close
+     - The counter must capture D on the falling CLK edge before any other use, or constrain D's minimum input delay with the real clock latency.
+     - not yet built (window counter RTL and flow); listed in signoff/pending

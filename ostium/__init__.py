@@ -1,0 +1,1 @@
+"""ostium: current-input hysteretic sigma-delta converter, measurement and model code."""

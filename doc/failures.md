@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix now in the design or benches.
+
+## Integrator
+
+- **Folding sinks too close to VSS.** The first cascode bias diode (W 1 / L 20 um) left the sink drains at 0.27 V, so the folding node lost resistance and the OTA passed only 95 % of the input pair's gm (gm*R_ISO 2.05 at ff_hot). A narrower, longer diode (W 0.5 / L 40 um) lifts the drains to 0.39 V, and 0.1 uA moved from the bias leg to the tail. gm*R_ISO is now 2.15 at the same current.
+- **Sign-swapped loop read as a large margin.** The first phase-margin code referenced the mid-band phase with round(), so a loop of the wrong sign read +279 deg. The mid-band phase is now placed in (-270, 90] deg, so a swapped sign gives a negative margin, and a test covers it.
+
+## Comparator
+
+- **Hysteresis spread from the loads.** Unit loads of W 0.5 / L 1 um in weak inversion gave sigma(Delta) of 17.5 mV, since their Vt mismatch goes straight into the trip current ratio. L = 2 um brings it to about 10 mV, at about 90 ns more delay.
+- **Gain stage switching early.** At the trip the on-side load carries only Itail/(1 + alpha), so the gain stage must not switch before the first stage flips. Its sink is three units (0.15 uA against a 0.1 uA pull-up).
+- **Slow comparator bench.** A triangle over 2 ms let the clocked flip-flop set the time steps, at 2 minutes a corner. The triangle is now slow only across U = +-0.2 V.
+- **Control-language redirection.** `>` in an ngspice control expression is a redirection and wrote stray files. The decks use `gt` and `lt`.
+- **Vectors lost across reset.** The triangle figures are printed before `alterparam` and `reset`, which start a new plot.
+
+## Reference sources and steering
+
+- **Series stacks against parallel units.** Eight series segments mirrored into parallel single devices gave +3.6 % in the 1:32 ratio and -0.7 % in the 1:4 PMOS ratio. Every bias ratio is now a count of identical unit devices, and the gain error is within 0.11 %.
+- **IOTA 9 to 20 % high.** It was scaled by W/L with a different L. IOTA and ICMP are now 16 and 8 units of the diode's unit device.
+- **No headroom for the VCP leg.** Two PMOS VSG and a cascoded NMOS sink do not fit in 3.0 V at ss and -40 C. That one sink has no cascode, and its systematic error is inside the measured gain error.
+- **Wrong operating points in mismatch samples.** Newton, gmin and source stepping failed, and the transient fallback left the 31 nA PMOS gate line unsettled, giving I+ or I- near zero. `.nodeset` on the bias gate lines and level-shifter latch nodes that follow D fixed all 90 samples.
+- **Tolerance lost after reset.** An `option reltol` in `.control` is dropped by `reset`, so early runs used 1e-3 and showed about 1 fC of numerical noise in the pulse bench. Options now sit in the netlist.
+
+## Whole loop
+
+- **Wrong starting point for SUM.** A plain `op` has no solution for the loop's floating nodes (SUM and OUT have no DC path), and its transient fallback gave the equilibrium copy 1.33 V instead of VINT. The loop then started 170 mV off and D stuck low. The copy's operating point is now read from an initial transient solution, where `.ic` holds the loop's nodes.
+- **Counter load wired backwards.** The load inverter was instanced with its output on D (the kit cell's order is Y A), so it fought the flip-flop and left its own input floating. D sat at 1.1 V and the transient stalled. The ports are now in the kit's order.
+- **Transient stalls at IBIAS.** Runs stopped with "timestep too small, trouble with node ibias" a few cycles in, at comparator or steering edges, with any of the tolerance sets tried (gear or trapezoidal, reltol 1e-4 or 1e-3, gmin 1e-10, looser or tighter abstol and vntol). The cause inside the model evaluation was not found. A 1 pF capacitance on the IBIAS pin, which stands for the pad and bench wiring of the reference current, removed the stalls in the runs made since.
+- **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their mismatch by the square root of m), and the counter's input is one kit inverter instead of a flip-flop.
