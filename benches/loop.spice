@@ -14,7 +14,8 @@ csensor we ce 5n
 iin ce we dc {iin}
 
 * CLOCK
-vclk clk_source 0 pulse(0 {vddd} 1u 5n 5n {tclk/2-5n} {tclk})
+* A run that restarts inside a cycle starts the pulse at the level and delay of that phase.
+vclk clk_source 0 pulse({clkfrom} {clkto} {clkdelay} 5n 5n {tclk/2-5n} {tclk})
 rclk clk_source clk 200
 
 * DEVICE

@@ -20,12 +20,12 @@ No limit of the specification was eased.
      - Switching the mirror devices themselves: a one-cycle pulse at -80 nA keeps 40 to 70 fC of channel charge, 1.8 to 3 nA of error, and the error depends on pulse length.
      - blocks conversion and model agreement
      - Mirror devices always on, output and dump cascodes for each source, switches at the cascodes' sources.
-     - bench pulse (1, 2, 5 and 8 cycle pulses, row pulse_charge), bench conv at -80 and +80 nA
+     - bench pulse (1, 2, 5 and 8 cycle pulses, own row pulse_charge at every corner), bench conv at -80 and +80 nA
    * - R2
      - Loop crossover next to the folding pole at ss_cold, and gm*R_ISO near 1 at ff_hot with the first tail current.
      - blocks ota_phase_margin
      - C_S = 2 pF from SUM to VSS, tail 3.3 uA for gm*R_ISO >= 2 at 65 kOhm.
-     - bench ota at every corner (margin, mid-band loop gain, crossover), crossing runs in doc/ota_crossings.rst
+     - bench ota at every corner (margin, mid-band loop gain, crossover), crossing runs in doc/review_runs.md
    * - R3
      - Reconstruction reading D as 0/1 gives 62.5 nA at zero input.
      - blocks conversion
@@ -45,12 +45,12 @@ No limit of the specification was eased.
      - Imbalance budget missed the kit's sigma(beta) and absolute sigma(W) terms and the rise of gm/ID at -40 C.
      - blocks iref_imbalance
      - Shared bias leg, every mirror device as eight or more separately instanced series segments, WL >= 250 um2, systematic <= 0.5 nA.
-     - bench iref, 30 samples at every corner; the 300-sample make target is not yet run
+     - bench iref, 30 samples at every corner; the 300-sample target (make iref300) is not yet run and is listed in signoff/pending
    * - R7
      - Starting SUM at VINT charges the 5 nF electrode by the OTA offset, 2.5 nA per mV in the first window.
      - costs accuracy
      - Each transient deck finds SUM's equilibrium from a unity-gain copy of the integrator and starts there.
-     - benches/loop.spice; conv at tt with 64 and 900 lead-in cycles (make leadin)
+     - benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), in doc/review_runs.md
    * - R8
      - R_ISO range ignored rhigh's temperature coefficient: 65 kOhm at ff_hot, 144 kOhm at ss_cold.
      - costs margin
@@ -60,7 +60,7 @@ No limit of the specification was eased.
      - The whole 2048-cycle conversion may not fit the run-time limit.
      - blocks conversion_full
      - The simulator's rate is measured and recorded; conv_full must fit 20 minutes of one thread.
-     - timed conv run, rate in README.md
+     - cycles a minute printed by every conv and conv_full run, recorded in README.md
    * - R10
      - INL stretch misses on the plan's own numbers (0.26 nA against 0.2 nA).
      - stretch only

@@ -26,6 +26,6 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Whole loop
 
 - **Wrong starting point for SUM.** A plain `op` has no solution for the loop's floating nodes (SUM and OUT have no DC path), and its transient fallback gave the equilibrium copy 1.33 V instead of VINT. The loop then started 170 mV off and D stuck low. The copy's operating point is now read from an initial transient solution, where `.ic` holds the loop's nodes.
-- **Counter load wired backwards.** The load inverter was instanced with its output on D (the kit cell's order is Y A), so it fought the flip-flop and left its own input floating. D sat at 1.1 V and the transient stalled. The ports are now in the kit's order.
-- **Transient stalls at IBIAS.** Runs stopped with "timestep too small, trouble with node ibias" a few cycles in, at comparator or steering edges, with any of the tolerance sets tried (gear or trapezoidal, reltol 1e-4 or 1e-3, gmin 1e-10, looser or tighter abstol and vntol). The cause inside the model evaluation was not found. A 1 pF capacitance on the IBIAS pin, which stands for the pad and bench wiring of the reference current, removed the stalls in the runs made since.
-- **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their mismatch by the square root of m), and the counter's input is one kit inverter instead of a flip-flop.
+- **Counter load wired backwards.** The load inverter was instanced with its output on D (the kit cell's order is Y A), so it fought the flip-flop and left its own input floating. D sat at 1.1 V. The ports are now in the kit's order.
+- **Transient runs stopped with "timestep too small".** Loop transients stopped every few tens of cycles, at clock edges and comparator trips, with every tolerance set tried (gear or trapezoidal, reltol 1e-4 to 1e-2, trtol, gmin, rshunt, cshunt, KLU, supply resistance). With `set ngdebug` ngspice reports every node as NaN. The same stop was reproduced with the kit flip-flop alone under gear and reltol 1e-4. ngspice 45 evaluates OSDI devices at the previous Newton iterate (CKTrhsOld) even after it rejects a time step, where SPICE's own models restart from the last accepted point, so one diverged iteration at a latch edge leaves NaN in every retry. The loop transient is now run in segments of 16 cycles, each started by `.ic` from the node voltages saved at the end of the last one, and a segment that stops is run again from its start with a 20 ns, then 5 ns, step ceiling (ostium/transient.py). The number of segments run again is printed with every result.
+- **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their Vt and beta mismatch by the square root of m), the counter's input is one kit inverter instead of a flip-flop, and the equilibrium copy of the integrator is present only in the first segment. A 40 ns step ceiling with trapezoidal integration and reltol 1e-3 gives about two cycles a second. Writing the unit arrays with m raised the random spread of Iref's absolute value (sigma 0.9 % at tt over 30 samples against 0.6 % with separate units), which no row holds yet.

@@ -1,0 +1,32 @@
+# Review runs
+
+These are the runs that cover the findings of the design review (doc/design_review.rst) outside CI's sign-off run. Every figure is from schematic netlists with estimated wire loads, and each names the command that made it.
+
+## Loop stability at the crossings (R2, R8)
+
+The ota bench loads the integrator with the whole core: the switch_pair cascodes on SUM (D held high), the comparator on OUT, and riso with the 5 nF sensor on SUM.
+
+| run | gain (dB) | mid-band loop gain (dB) | crossover (MHz) | phase margin (deg) |
+|---|---|---|---|---|
+| `signoff sim signoff/ostium.toml ota --corner tt` | 89.0 | 11.5 | 2.44 | 91.7 |
+| `signoff sim signoff/ostium.toml ota --corner ss_cold` (ss, -40 C, 3.0 V) | 88.8 | 16.8 | 2.93 | 83.7 |
+| `signoff sim signoff/ostium.toml ota --corner ff_hot` | 89.1 | 6.3 | 2.02 | 106.5 |
+| `signoff sim signoff/ostium.toml ota --corner ff_hot --at vdd=3.0` (ff, 85 C, 3.0 V) | 86.9 | 6.3 | 2.01 | 106.5 |
+
+The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOhm. A hand copy of an earlier ota deck, with 10 fF of estimated cascode capacitance on SUM in place of the switch_pair and 11.5 fF more on OUT (C_OUT +50 %), gave 93.7, 86.0 and 107.5 deg at tt, ss_cold and ff_hot. That run was not repeated with the whole core as load.
+
+## Steered charge per pulse (R1)
+
+`signoff sim signoff/ostium.toml pulse --corner C` holds SUM at VINT and steers pulses of 1, 2, 5 and 8 cycles. The worst net charge error per pulse against Iref times its length is 0.12 fC at tt, 0.33 fC at ss_cold and 0.11 fC at ff_hot (own row pulse_charge, limit 2 fC).
+
+## Comparator at the crossings
+
+`signoff sim signoff/ostium.toml cmp --corner C` gives Delta = 102.5 mV at tt, 88.8 mV at ss_cold (ss, -40 C, 3.0 V) and 114.0 mV at ff_hot, with decision delays of 323, 323 and 301 ns for 20 mV of overdrive. At ff_hot with VDDA 3.0 V and VDDD 1.08 V (`--at vdd=3.0 --at vddd=1.08`) Delta is 113.3 mV and the delay 296 ns.
+
+## Reference imbalance (R6)
+
+`signoff sim signoff/ostium.toml iref --corner C --samples 30` gives mean and 3 sigma of I+ - I- within +-1.03 nA at tt, +-1.10 nA at ss_cold and +-0.98 nA at ff_hot (limit +-3 nA). The 300-sample run (`make iref300`) has not been run.
+
+## Starting point of SUM (R7)
+
+`make leadin` runs one transient at tt and 0 nA and rebuilds two 256-cycle windows from it, one after 64 lead-in cycles and one after 900. The result is recorded below once the run has finished.
