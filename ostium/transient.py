@@ -27,12 +27,12 @@ POWER_WINDOW = (16, 80)
 # Trapezoidal integration rang at the flip-flop's clock edges and flipped its master latch at
 # ss_cold with D held, so every attempt uses gear.
 # cshunt puts 1 fF from every netlist node to VSS, within the estimated wire load of any net.
-# The default chgtol of 10 fC let the steering edges lose enough charge to move the rebuilt current
-# by up to 9 nA at 80 nA, so the charge tolerance is 0.1 fC.
+# The default chgtol of 10 fC, or reltol 1e-3, let the steering edges lose enough charge to move the
+# rebuilt current by 4 to 9 nA, so the tolerances are 1e-4 and 0.1 fC.
 ATTEMPTS = [
-    {"tmax": "40n", "options": "method=gear reltol=1e-3 chgtol=1e-16 cshunt=1e-15"},
+    {"tmax": "40n", "options": "method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15"},
     {"tmax": "10n", "options": "method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15"},
-    {"tmax": "2n", "options": "method=gear maxord=1 reltol=1e-3 chgtol=1e-16 cshunt=1e-15"},
+    {"tmax": "2n", "options": "method=gear maxord=1 reltol=1e-4 chgtol=1e-16 cshunt=1e-15"},
 ]
 RESTARTS = 400
 FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal", re.M)
