@@ -50,7 +50,7 @@ No limit of the specification was eased.
      - Starting SUM at VINT charges the 5 nF electrode by the OTA offset, 2.5 nA per mV in the first window.
      - costs accuracy
      - Each transient deck finds SUM's equilibrium from a unity-gain copy of the integrator and starts there.
-     - benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), in doc/review_runs.md
+     - benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), not yet run at the final tolerances and listed in signoff/pending
    * - R8
      - R_ISO range ignored rhigh's temperature coefficient: 65 kOhm at ff_hot, 144 kOhm at ss_cold.
      - costs margin
@@ -60,7 +60,7 @@ No limit of the specification was eased.
      - The whole 2048-cycle conversion may not fit the run-time limit.
      - blocks conversion_full
      - The simulator's rate is measured and recorded; conv_full must fit 20 minutes of one thread.
-     - cycles a minute printed by every conv and conv_full run, recorded in README.md
+     - cycles a minute printed by every conv run, recorded in README.md and doc/review_runs.md; at 20 to 33 cycles a minute the whole conversion does not fit, and conversion_full stands in signoff/pending
    * - R10
      - INL stretch misses on the plan's own numbers (0.26 nA against 0.2 nA).
      - stretch only

@@ -47,7 +47,24 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic netlists with estimated wire loads (no block is drawn yet), made by `make test`, that is `signoff run signoff/ostium.toml`, in a clean clone. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V).
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 1.23 / 0.48 / 0.60 | 0.08 / 0.00 / 1.23 | 0.08 / 0.97 / 0.11 | conv |
+| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | not met: the run times out | | | conv_full |
+| OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | ota |
+| loop phase margin | ≥ 60 deg | 91.7 | 83.7 | 106.5 | ota |
+| hysteresis Δ | 60 to 150 mV | 102.5 | 88.8 | 114.0 | cmp |
+| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -1.03 to +1.01 | -1.10 to +1.09 | -0.98 to +0.95 | iref |
+| input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 10.2 | | | noise |
+| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 21.2 | | | power |
+| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.12 | 0.33 | 0.11 | pulse |
+| model against transistors | ≤ 2 nA | not built | | | |
+| INL on the model (stretch) | ≤ 0.2 nA | not built | | | |
+| window counter bench, reset, route and slack | | not built | | | |
+
+The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.44, 2.93 and 2.02 MHz). The comparator's decision delay for 20 mV of overdrive is 323, 323 and 301 ns, and it draws 0.59 µA. The loop transients ran at 20 to 33 cycles a minute on one thread, so the 2048-cycle conversion would need about 75 minutes against signoff's 30-minute run limit. signoff/pending lists this and every other open item.
 
 ## Use
 

@@ -29,4 +29,8 @@ The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOh
 
 ## Starting point of SUM (R7)
 
-`make leadin` runs one transient at tt and 0 nA and rebuilds two 256-cycle windows from it, one after 64 lead-in cycles and one after 900. The result is recorded below once the run has finished.
+`make leadin` runs one transient at tt and 0 nA and rebuilds two 256-cycle windows from it, one after 64 lead-in cycles and one after 900. It has not been run at the final tolerances (reltol 1e-4, chgtol 0.1 fC), where its 1236 cycles take about 45 minutes, and it stands in signoff/pending. Runs at reltol 1e-3 were discarded, since that tolerance alone moved the rebuilt current by several nA (doc/failures.md).
+
+## Simulator rate (R9)
+
+The conv runs of `make test` ran at 20 to 33 cycles a minute on one thread each (the figure cycles_per_minute of bench conv). The whole conversion of 2140 cycles would take about 75 minutes, so conv_full times out under signoff's 30-minute run limit and stands in signoff/pending.
