@@ -34,3 +34,7 @@ The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOh
 ## Simulator rate (R9)
 
 The conv runs of `make test` ran at 20 to 33 cycles a minute on one thread each (the figure cycles_per_minute of bench conv). The whole conversion of 2140 cycles would take about 75 minutes, so conv_full times out under signoff's 30-minute run limit and stands in signoff/pending.
+
+## Junction areas
+
+The blocks leave as, ad, ps and pd at zero, and the kit's sg13_hv_nmos and sg13_hv_pmos subcircuits then compute them. An operating point of one iref_n segment (sg13_hv_nmos, W 1.2 µm, L 28 µm) with `show n.xm.nsg13_hv_nmos : as ad ps pd` gives as = ad = 0.408 µm² and ps = pd = 3.08 µm, so the simulated junctions are not zero.
