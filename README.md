@@ -78,6 +78,8 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
+A whole `make test` took 46 minutes on 8 cores, 30 of them the conv_full run that times out.
+
 `make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, and `make iref300` runs 300 mismatch samples of the reference imbalance.
 
 ## Simulation
