@@ -45,7 +45,7 @@ No limit of the specification was eased.
      - Imbalance budget missed the kit's sigma(beta) and absolute sigma(W) terms and the rise of gm/ID at -40 C.
      - blocks iref_imbalance
      - Shared bias leg, every mirror device as eight or more separately instanced series segments, WL >= 250 um2, systematic <= 0.5 nA.
-     - bench iref, 30 samples at every corner; the 300-sample target (make iref300) is not yet run and is listed in signoff/pending
+     - bench iref, 30 samples at every corner; 300 samples at every corner (make iref300), in doc/review_runs.md
    * - R7
      - Starting SUM at VINT charges the 5 nF electrode by the OTA offset, 2.5 nA per mV in the first window.
      - costs accuracy

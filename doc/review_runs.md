@@ -25,7 +25,7 @@ The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOh
 
 ## Reference imbalance (R6)
 
-`signoff sim signoff/ostium.toml iref --corner C --samples 30` gives mean and 3 sigma of I+ - I- within +-1.03 nA at tt, +-1.10 nA at ss_cold and +-0.98 nA at ff_hot (limit +-3 nA). The 300-sample run (`make iref300`) has not been run.
+`signoff sim signoff/ostium.toml iref --corner C --samples 30` gives mean and 3 sigma of I+ - I- within +-1.03 nA at tt, +-1.10 nA at ss_cold and +-0.98 nA at ff_hot (limit +-3 nA). With 300 samples (`make iref300 CORNER=C`) the mean +- 3 sigma lies within -1.19 to +1.14 nA at tt (sigma 0.39 nA), -1.28 to +1.24 nA at ss_cold and -1.12 to +1.07 nA at ff_hot. Over the same 300 samples at tt, Iref's absolute value has a sigma of 0.81 %.
 
 ## Starting point of SUM (R7)
 
