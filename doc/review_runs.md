@@ -17,7 +17,7 @@ The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOh
 
 ## Steered charge per pulse (R1)
 
-`signoff sim signoff/ostium.toml pulse --corner C` holds SUM at VINT and steers pulses of 1, 2, 5 and 8 cycles. The worst net charge error per pulse against Iref times its length is 0.12 fC at tt, 0.33 fC at ss_cold and 0.11 fC at ff_hot (own row pulse_charge, limit 2 fC).
+`signoff sim signoff/ostium.toml pulse --corner C` holds SUM at VINT and steers pulses of 1, 2, 5 and 8 cycles. The worst net charge error per pulse against Iref times its length is 0.12 fC at tt, 0.33 fC at ss_cold and 0.11 fC at ff_hot (own row pulse_charge, limit 2 fC). At ff_hot with VDDA 3.0 V and VDDD 1.08 V (`--at vdd=3.0 --at vddd=1.08`) it is 0.05 fC.
 
 ## Comparator at the crossings
 
