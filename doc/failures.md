@@ -29,5 +29,5 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Counter load wired backwards.** The load inverter was instanced with its output on D (the kit cell's order is Y A), so it fought the flip-flop and left its own input floating. D sat at 1.1 V. The ports are now in the kit's order.
 - **Transient runs stopped with "timestep too small".** Loop transients stopped every few tens of cycles, at clock edges and comparator trips, with every tolerance set tried (gear or trapezoidal, reltol 1e-4 to 1e-2, trtol, gmin, rshunt, KLU, supply resistance). With `set ngdebug` ngspice reports every node as NaN. The same stop was reproduced with the kit flip-flop alone under gear and reltol 1e-4. ngspice 45 evaluates OSDI devices at the previous Newton iterate (CKTrhsOld) even after it rejects a time step, where SPICE's own models restart from the last accepted point, so one diverged iteration at a latch edge leaves NaN in every retry. The loop transient (ostium/transient.py) now runs in pieces of 64 cycles, and a piece that stops is started again by `.ic` from the node voltages of its last accepted point clear of a clock edge, with the clock source shifted to that phase. Where a restart makes no headway, the next attempt tightens the step ceiling and the tolerance. Every node also carries 1 fF to VSS (`cshunt`), which let the ss_cold runs pass the flip-flop's output edge. The number of restarts is printed with every result.
 - **Trapezoidal integration flipped the flip-flop.** At ss_cold with trapezoidal integration and reltol 1e-3, the master latch of the decision flip-flop flipped on a clock edge with its D input held high, so D changed only at the restarts and the rebuilt current was 0 nA at +80 nA applied. Gear integration shows no such flip, and every loop run now uses gear.
-- **Charge lost at the steering edges.** With gear and ngspice's default charge tolerance (chgtol 10 fC) the rebuilt current at tt and +80 nA was 88.7 nA. With chgtol 0.1 fC and reltol 1e-3 it was 78.6 nA at +80 nA but 4.4 nA at 0 nA applied, and windows of 120 cycles along that run wandered by several nA. With reltol 1e-4 and chgtol 0.1 fC the same benches gave 79.9 nA at +80 nA and 0.48 nA at 0 nA. The loop runs use reltol 1e-4 and chgtol 0.1 fC, at about 25 cycles a minute.
-- **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their Vt and beta mismatch by the square root of m), the counter's input is one kit inverter instead of a flip-flop, and the equilibrium copy of the integrator is present only in the first piece. With gear, reltol 1e-4, a 0.1 fC charge tolerance and a 40 ns step ceiling the loop runs at about 25 cycles a minute, so the whole 2048-cycle conversion does not fit signoff's 30-minute run limit. Writing the unit arrays with m raised the random spread of Iref's absolute value (sigma 0.9 % at tt over 30 samples against 0.6 % with separate units), which no row holds yet.
+- **Charge lost at the steering edges.** These figures are from `signoff sim signoff/ostium.toml conv --corner tt` runs, with the first attempt's tolerances set through `python3 -m ostium.transient conv --options` in a copy of the configuration. With gear and ngspice's default charge tolerance (chgtol 10 fC) the rebuilt current at tt and +80 nA was 88.7 nA. With chgtol 0.1 fC and reltol 1e-3 it was 78.6 nA at +80 nA but 4.4 nA at 0 nA applied, and windows of 120 cycles along that run wandered by several nA. With reltol 1e-4 and chgtol 0.1 fC the same benches gave 79.9 nA at +80 nA and 0.48 nA at 0 nA. The loop runs use reltol 1e-4 and chgtol 0.1 fC, at about 25 cycles a minute.
+- **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their Vt and beta mismatch by the square root of m), the counter's input is one kit inverter instead of a flip-flop, and the equilibrium copy of the integrator is present only in the first piece. With gear, reltol 1e-4, a 0.1 fC charge tolerance and a 40 ns step ceiling the loop runs at about 25 cycles a minute, so the whole 2048-cycle conversion does not fit signoff's 30-minute run limit. Writing the unit arrays with m raised the random spread of Iref's absolute value (sigma 0.9 % at tt over 30 samples against 0.6 % with separate units), which no row holds yet (`signoff sim signoff/ostium.toml iref --corner tt --samples 30`, before and after the change).
