@@ -3,9 +3,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid unit signoff test conv leadin iref300 bench clean
+.PHONY: all gmid layout unit signoff test conv leadin iref300 bench clean
 
-all: gmid
+KLAYOUT ?= klayout
+CELLS := $(basename $(notdir $(wildcard layout/*.py)))
+
+all: gmid layout
 
 # GM/ID TABLES
 gmid: build/gmid/nmos_tt.txt
@@ -13,11 +16,18 @@ gmid: build/gmid/nmos_tt.txt
 build/gmid/nmos_tt.txt: ostium/gmid.py
 	$(PYTHON) -m ostium.gmid --out build/gmid
 
+# LAYOUT
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid
+signoff: gmid layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
