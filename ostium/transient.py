@@ -17,8 +17,12 @@ CLOCK_PERIOD = 4e-6
 CLOCK_RISE = 1e-6
 CLOCK_EDGE = 5e-9
 PIECE_CYCLES = 64
-BENCHES = {"conv": (400, 256), "conv_full": (2140, 2048), "power": (80, None)}
+BENCHES = {"conv": (400, 256), "conv_full": (2300, 2048), "power": (80, None)}
 POWER_WINDOW = (16, 80)
+DECISION_DELAY = 100e-9
+CINT = 2.5e-12
+CSENSOR = 5e-9
+TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)")
 
 # ngspice 45 evaluates OSDI devices at the last Newton iterate even after it rejects a time step,
 # so one diverged iteration at a latch edge leaves NaN in every retry and the run stops with
@@ -124,14 +128,21 @@ def piece_deck(first, state, start, stop, attempt, parameters):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, cycles, parameters):
-    """Time, D and VDDA current over the whole run, and the number of restarts."""
+def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE_CYCLES):
+    """Time and the TRACES over the run, the number of restarts, and the number of stretches run
+    again after a latch flip. The run ends early once `finished(time, traces)` is true at the end
+    of a piece."""
     end = cycles * CLOCK_PERIOD
-    traces, start, state, restarts, level = [], 0.0, "", 0, 0
+    pieces, start, state, level = [], 0.0, "", 0
+    restarts = reruns = 0
+    rerun_until = None
+    started = time.monotonic()
     while start < end * (1 - 1e-12):
-        if restarts > RESTARTS:
+        if restarts + reruns > RESTARTS:
             raise SimulationError(f"more than {RESTARTS} restarts; see {folder}")
-        stop = min(end, (numpy.floor(start / CLOCK_PERIOD + 1e-9) + PIECE_CYCLES) * CLOCK_PERIOD)
+        stop = min(end, (numpy.floor(start / CLOCK_PERIOD + 1e-9) + piece_cycles) * CLOCK_PERIOD)
+        if rerun_until is not None:
+            stop = min(stop, (numpy.floor(rerun_until / CLOCK_PERIOD) + 2) * CLOCK_PERIOD)
         index = len(list(folder.glob("piece*.sp")))
         deck = folder / f"piece{index:04d}.sp"
         log = deck.with_suffix(".log")
@@ -145,25 +156,84 @@ def simulate(folder, cycles, parameters):
             raise SimulationError(f"ngspice failed without a result; see {log}")
         names, values = read_raw(raw)
         raw.unlink()
+        missing = [name for name in TRACES if name not in names]
+        if missing:
+            raise SimulationError(f"{raw} lacks {', '.join(missing)}; see {log}")
+        columns = [names.index(name) for name in TRACES]
         times = values[:, names.index("time")] + start
-        if not STOPPED.search(text) and times[-1] >= stop - 1e-12:
-            traces.append((times, values[:, names.index("v(d)")], values[:, names.index("i(vdda)")]))
-            state, start, level = initial_conditions(names, values[-1]), stop, 0
-            continue
-        restarts += 1
-        usable = numpy.nonzero(clear_of_edges(times) & (times > start + 20e-9))[0]
-        if usable.size == 0 or times[usable[-1]] - start < 50e-9:
-            if level + 1 >= len(ATTEMPTS):
-                raise SimulationError(f"no headway from {start:.6e} s with every step ceiling; see {log}")
-            level += 1
-            continue
-        last = usable[-1]
-        traces.append((times[:last + 1], values[:last + 1, names.index("v(d)")], values[:last + 1, names.index("i(vdda)")]))
-        state, start, level = initial_conditions(names, values[last]), times[last], 0
-    time = numpy.concatenate([trace[0] for trace in traces])
-    order = numpy.argsort(time, kind="stable")
-    return time[order], numpy.concatenate([trace[1] for trace in traces])[order], \
-        numpy.concatenate([trace[2] for trace in traces])[order], restarts
+        before = (pieces[-1][0][-1:], pieces[-1][1][-1:, 0]) if pieces else ([], [])
+        flipped = stray_changes(numpy.concatenate([before[0], times]), numpy.concatenate([before[1], values[:, columns[0]]]), vddd)
+        complete = not STOPPED.search(text) and times[-1] >= stop - 1e-12
+
+        # WHOLE PIECE
+        if complete and not flipped.size:
+            pieces.append((times, values[:, columns]))
+            state, start, level, rerun_until = initial_conditions(names, values[-1]), stop, 0, None
+
+        # STOPPED OR FLIPPED
+        # A flipped latch is a numerical fault like a stop: the stretch is run again from the last
+        # point clear of an edge before the flip, with the next tighter attempt.
+        else:
+            bound = flipped[0] - 10e-9 if flipped.size else numpy.inf
+            if flipped.size:
+                reruns += 1
+            else:
+                restarts += 1
+            usable = numpy.nonzero(clear_of_edges(times) & (times > start + 20e-9) & (times < bound))[0]
+            if usable.size == 0 or times[usable[-1]] - start < 50e-9:
+                if level + 1 >= len(ATTEMPTS):
+                    raise SimulationError(f"no headway from {start:.6e} s with every attempt; see {log}")
+                level += 1
+                continue
+            if flipped.size and level + 1 >= len(ATTEMPTS):
+                raise SimulationError(f"a latch flipped at {flipped[0]:.6e} s with every attempt; see {log}")
+            last = usable[-1]
+            pieces.append((times[:last + 1], values[:last + 1, columns]))
+            state, start = initial_conditions(names, values[last]), times[last]
+            if flipped.size:
+                level, rerun_until = level + 1, flipped[0]
+            else:
+                level = 0
+
+        if os.environ.get("OSTIUM_KEEP_TRACES"):
+            numpy.save(folder / f"trace{index:04d}.npy", numpy.column_stack([pieces[-1][0], pieces[-1][1]]))
+        minutes = (time.monotonic() - started) / 60
+        print(f"{start / CLOCK_PERIOD:.0f} of {cycles} cycles, {start / CLOCK_PERIOD / minutes:.1f} cycles a minute, "
+              f"{restarts} restarts, {reruns} reruns", file=sys.stderr, flush=True)
+        joined = numpy.concatenate([piece[0] for piece in pieces]), numpy.concatenate([piece[1] for piece in pieces])
+        if finished and finished(*joined):
+            break
+    order = numpy.argsort(joined[0], kind="stable")
+    return joined[0][order], joined[1][order], restarts, reruns
+
+
+def decision_changes(times, d, vddd):
+    """Times at which D crosses half the logic supply, interpolated between points."""
+    above = d > vddd / 2
+    crossing = numpy.nonzero(above[1:] != above[:-1])[0]
+    share = (vddd / 2 - d[crossing]) / (d[crossing + 1] - d[crossing])
+    return times[crossing] + share * (times[crossing + 1] - times[crossing])
+
+
+def stray_changes(times, d, vddd, delay=DECISION_DELAY):
+    """Changes of D that do not follow a rising CLK edge within `delay`. The flip-flop can only
+    change D there, so any other change is the time integration flipping a latch."""
+    changes = decision_changes(times, d, vddd)
+    since_rise = numpy.mod(changes - CLOCK_RISE, CLOCK_PERIOD)
+    return changes[since_rise > delay]
+
+
+def cycle_values(times, trace, cycles):
+    """A trace sampled once a cycle, 1 us before each rising CLK edge."""
+    return numpy.interp(numpy.arange(cycles + 1) * CLOCK_PERIOD, times, trace)
+
+
+def balance_current(found, vint, out, we):
+    """The window's current with the charge left on Cint and the electrode added back, so that it
+    carries no window error; a measure of the simulator's charge accuracy, not of the converter."""
+    first, last = found.start, found.start + found.cycles
+    charge = CINT * ((vint[last] - out[last]) - (vint[first] - out[first])) + CSENSOR * (we[last] - we[first])
+    return found.current() + charge / (found.cycles * CLOCK_PERIOD)
 
 
 def main(argv=None):
@@ -171,8 +241,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--lead-in", type=int, default=64)
     parser.add_argument("--late-lead-in", type=int, help="also rebuild a window after this many cycles")
-    parser.add_argument("--cycles", type=int, help="cycles simulated (default: the bench's)")
+    parser.add_argument("--cycles", type=int, help="most cycles simulated (default: the bench's)")
     parser.add_argument("--options", help="ngspice options of the first attempt, for tolerance studies")
+    parser.add_argument("--tmax", help="step ceiling of the first attempt, for tolerance studies")
+    parser.add_argument("--piece", type=int, default=PIECE_CYCLES, help="cycles in one ngspice run")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     cycles, window = BENCHES[args.bench]
@@ -182,43 +254,70 @@ def main(argv=None):
     parameters = {"iin": iin, "vint": 1.5, "tclk": "4u", "sum0": 1.5}
     if args.options:
         ATTEMPTS[0] = ATTEMPTS[0] | {"options": args.options}
+    if args.tmax:
+        ATTEMPTS[0] = ATTEMPTS[0] | {"tmax": args.tmax}
+    lead_ins = [args.lead_in] + ([args.late_lead_in] if args.late_lead_in else [])
+
+    def closed(times, traces):
+        if window is None:
+            return False
+        done = int(times[-1] / CLOCK_PERIOD + 1e-9)
+        bits = reconstruct.to_bits(cycle_values(times, traces[:, 0], done), vddd)
+        try:
+            for lead_in in lead_ins:
+                reconstruct.window(bits, lead_in, window)
+        except reconstruct.RecordError:
+            return False
+        return True
+
     started = time.monotonic()
     try:
-        times, d, supply, restarts = simulate(folder, cycles, parameters)
+        times, traces, restarts, reruns = simulate(folder, cycles, parameters, vddd, closed, args.piece)
     except (OSError, SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - started) / 60
-    levels = list(numpy.interp(numpy.arange(cycles + 1) * CLOCK_PERIOD, times, d))
-    inside = (times >= POWER_WINDOW[0] * CLOCK_PERIOD) & (times <= POWER_WINDOW[1] * CLOCK_PERIOD)
-    current = -numpy.trapezoid(supply[inside], times[inside]) / ((POWER_WINDOW[1] - POWER_WINDOW[0]) * CLOCK_PERIOD)
+    done = int(times[-1] / CLOCK_PERIOD + 1e-9)
+    d, supply, vint, out, we = (traces[:, column] for column in range(len(TRACES)))
+    stray = stray_changes(times, d, vddd)
+    levels = cycle_values(times, d, done)
     (folder / "d_record.txt").write_text("time v(d)\n" + "".join(
         f"{cycle * CLOCK_PERIOD:.6e} {level:.6e}\n" for cycle, level in enumerate(levels)))
     print(f"restarts = {restarts}")
-    print(f"cycles_per_minute = {cycles / minutes:.1f}")
+    print(f"flip_reruns = {reruns}")
+    print(f"cycles = {done}")
+    print(f"cycles_per_minute = {done / minutes:.1f}")
+    print(f"stray_d_changes = {len(stray)}")
+    if len(stray):
+        shown = ", ".join(f"{value * 1e6:.4f} us" for value in stray[:10])
+        print(f"error: D changed {len(stray)} times away from a rising CLK edge, first at {shown}", file=sys.stderr)
+        return 1
     if args.bench == "power":
+        inside = (times >= POWER_WINDOW[0] * CLOCK_PERIOD) & (times <= POWER_WINDOW[1] * CLOCK_PERIOD)
+        span = (POWER_WINDOW[1] - POWER_WINDOW[0]) * CLOCK_PERIOD
+        current = -numpy.trapezoid(supply[inside], times[inside]) / span
         print(f"vdda_current_ua = {current * 1e6:.4f}")
         print(f"analog_uw = {current * vdd * 1e6:.4f}")
         return 0
+    samples = [cycle_values(times, trace, done) for trace in (vint, out, we)]
+    applied = reconstruct.spice_number(iin)
     try:
-        found = reconstruct.window(reconstruct.to_bits(levels, vddd), args.lead_in, window)
+        bits = reconstruct.to_bits(levels, vddd)
+        found = reconstruct.window(bits, args.lead_in, window)
+        late = reconstruct.window(bits, args.late_lead_in, window) if args.late_lead_in else None
     except reconstruct.RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    applied = reconstruct.spice_number(iin)
     print(f"window_start = {found.start}")
     print(f"window_cycles = {found.cycles}")
     print(f"sum_d = {found.sum_d}")
     print(f"iin_rebuilt_na = {found.current() * 1e9:.4f}")
+    print(f"iin_balance_na = {balance_current(found, *samples) * 1e9:.4f}")
     print(f"error_na = {abs(found.current() - applied) * 1e9:.4f}")
-    if args.late_lead_in:
-        try:
-            late = reconstruct.window(reconstruct.to_bits(levels, vddd), args.late_lead_in, window)
-        except reconstruct.RecordError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
+    if late:
         print(f"late_window_start = {late.start}")
         print(f"iin_rebuilt_late_na = {late.current() * 1e9:.4f}")
+        print(f"iin_balance_late_na = {balance_current(late, *samples) * 1e9:.4f}")
         print(f"lead_in_difference_na = {abs(late.current() - found.current()) * 1e9:.4f}")
     return 0
 

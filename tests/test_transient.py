@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import numpy
 import pytest
 
@@ -62,3 +65,125 @@ def test_text_file_is_no_raw_file(tmp_path):
     path.write_text("time v(d)\n0 0\n")
     with pytest.raises(SimulationError):
         transient.read_raw(path)
+
+
+# DECISION TIMING
+def decision_record(change_times, cycles=8, vddd=1.2, edge=2e-9):
+    """D with a 2 ns ramp at each time given, starting low, sampled every 10 ns and at the ramps."""
+    times = set(numpy.arange(0, cycles * 4e-6, 10e-9).round(12))
+    for change in change_times:
+        times |= {round(change, 12), round(change + edge, 12)}
+    times = numpy.array(sorted(times))
+    d = numpy.zeros_like(times)
+    for index, change in enumerate(change_times):
+        level = vddd * ((index + 1) % 2)
+        previous = vddd - level
+        d = numpy.where(times >= change + edge, level, numpy.where(times > change, previous + (level - previous) * (times - change) / edge, d))
+    return times, d
+
+
+def test_changes_after_rising_edges_pass():
+    times, d = decision_record([1e-6 + 4e-6 + 3e-9, 1e-6 + 3 * 4e-6 + 40e-9, 1e-6 + 6 * 4e-6 + 5e-9])
+    assert len(transient.decision_changes(times, d, 1.2)) == 3
+    assert len(transient.stray_changes(times, d, 1.2)) == 0
+
+
+def test_change_at_falling_edge_is_stray():
+    falling = 1e-6 + 2e-6 + 2 * 4e-6 + 3e-9
+    times, d = decision_record([1e-6 + 4e-6 + 3e-9, falling])
+    stray = transient.stray_changes(times, d, 1.2)
+    assert len(stray) == 1
+    assert stray[0] == pytest.approx(falling + 1e-9, abs=1e-12)
+
+
+def test_change_in_mid_cycle_is_stray():
+    times, d = decision_record([1e-6 + 4e-6 + 3e-9, 1e-6 + 3 * 4e-6 + 700e-9, 1e-6 + 5 * 4e-6 + 3e-9])
+    assert len(transient.stray_changes(times, d, 1.2)) == 1
+
+
+def test_change_just_past_the_decision_delay_is_stray():
+    times, d = decision_record([1e-6 + 4e-6 + 120e-9])
+    assert len(transient.stray_changes(times, d, 1.2)) == 1
+
+
+def test_crossing_is_interpolated_at_half_supply():
+    times = numpy.array([0.0, 1e-9, 3e-9, 4e-9])
+    d = numpy.array([0.0, 0.0, 1.2, 1.2])
+    assert transient.decision_changes(times, d, 1.2)[0] == pytest.approx(2e-9)
+
+
+# CHARGE BALANCE
+def test_balance_adds_back_the_charge_left_on_cint():
+    found = transient.reconstruct.Window(start=2, cycles=4, sum_d=2)
+    vint = numpy.full(8, 1.5)
+    out = numpy.full(8, 1.5)
+    out[6] = 1.5 - 0.1
+    we = numpy.full(8, 1.5)
+    current = transient.balance_current(found, vint, out, we)
+    assert current == pytest.approx(125e-9 * 2 / 4 + 2.5e-12 * 0.1 / 16e-6)
+
+
+def test_balance_adds_back_the_charge_left_on_the_electrode():
+    found = transient.reconstruct.Window(start=0, cycles=4, sum_d=-4)
+    vint = numpy.full(5, 1.5)
+    we = numpy.full(5, 1.5)
+    we[4] = 1.5 + 1e-6
+    current = transient.balance_current(found, vint, vint.copy(), we)
+    assert current == pytest.approx(-125e-9 + 5e-9 * 1e-6 / 16e-6)
+
+
+# LATCH FLIP RERUN
+class FakeNgspice:
+    """Writes a piece's raw file as ngspice would: D low throughout, except that a run with the
+    first attempt's step ceiling flips D high at absolute time `flip`, mid-cycle, `flips` times."""
+
+    def __init__(self, flip, flips=1):
+        self.flip = flip
+        self.flips = flips
+        self.calls = []
+        self.start = 0.0
+
+    def __call__(self, command, cwd, stdout, stderr):
+        deck = (cwd / command[-1]).read_text()
+        duration, ceiling = re.search(r"^tran 4u (\S+) 0 (\S+)$", deck, re.M).groups()
+        times = numpy.linspace(0.0, float(duration), 2001)
+        absolute = times + self.start
+        flipping = ceiling == "40n" and self.flips > 0 and absolute[0] < self.flip < absolute[-1]
+        d = numpy.where(flipping & (absolute > self.flip), 1.2, 0.0)
+        self.flips -= flipping
+        rows = numpy.column_stack([times, d, numpy.full_like(times, -5e-6), numpy.full_like(times, 1.5),
+                                   numpy.full_like(times, 1.4), numpy.full_like(times, 1.5)])
+        raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)"], rows.tolist())
+        self.calls.append((self.start, float(duration), ceiling))
+        return subprocess.CompletedProcess(command, 0)
+
+
+def test_flipped_stretch_is_run_again_with_a_tighter_attempt(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    fake = FakeNgspice(flip=13.5e-6)
+    monkeypatch.setattr(transient.subprocess, "run", fake)
+    original = transient.piece_deck
+
+    def deck(first, state, start, stop, attempt, parameters):
+        fake.start = start
+        return original(first, state, start, stop, attempt, parameters)
+
+    monkeypatch.setattr(transient, "piece_deck", deck)
+    times, traces, restarts, reruns = transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
+    assert reruns == 1 and restarts == 0
+    assert [call[2] for call in fake.calls] == ["40n", "10n", "40n"]
+    assert fake.calls[1][0] < 13.49e-6 and fake.calls[1][0] > 13.0e-6
+    assert fake.calls[1][0] + fake.calls[1][1] == pytest.approx(20e-6)
+    assert times[-1] == pytest.approx(32e-6)
+    assert len(transient.stray_changes(times, traces[:, 0], 1.2)) == 0
+
+
+def test_flip_with_every_attempt_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    fake = FakeNgspice(flip=13.5e-6, flips=5)
+    monkeypatch.setattr(transient.subprocess, "run", fake)
+    monkeypatch.setattr(transient, "ATTEMPTS", [transient.ATTEMPTS[0]])
+    with pytest.raises(SimulationError, match="flipped"):
+        transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
