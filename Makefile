@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout unit signoff test conv leadin iref300 bench clean
+.PHONY: all gmid layout unit signoff test conv leadin iref300 crossings bench clean
 
 KLAYOUT ?= klayout
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
@@ -38,18 +38,22 @@ signoff: gmid layout
 test: unit signoff
 
 # MAIN JOB
-conv:
+conv: gmid layout
 	$(SIGNOFF) sim signoff/ostium.toml conv --corner $(CORNER) --out build/sim/conv
 
 # REVIEW RUNS
-leadin:
+leadin: gmid layout
 	$(SIGNOFF) sim signoff/ostium.toml conv_leadin --corner tt --at iin=0 --out build/sim/leadin
 
-iref300:
+iref300: gmid layout
 	$(SIGNOFF) sim signoff/ostium.toml iref --corner $(CORNER) --samples 300 --out build/sim/iref300
 
+crossings: gmid layout
+	$(SIGNOFF) sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --out build/sim/crossings
+	$(SIGNOFF) sim benches/crossings.toml conv --corner ss_cold,ff_low,ss_bcs,ff_wcs --at iin=0 --out build/sim/crossings_conv
+
 # ONE BENCH
-bench:
+bench: gmid layout
 	$(SIGNOFF) sim signoff/ostium.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 clean:
