@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout unit signoff test conv leadin iref300 crossings bench clean
+.PHONY: all gmid layout figures unit signoff test conv leadin iref300 crossings bench clean
 
 KLAYOUT ?= klayout
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
@@ -22,6 +22,12 @@ layout: $(CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<
+
+# CELL PICTURES
+figures: layout
+	@for cell in $(CELLS); do \
+		PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -rd gds=build/layout/$$cell.gds -rd png=doc/figures/$$cell.png -r doc/cell_png.py || exit 1; \
+	done
 
 # TESTS
 unit:

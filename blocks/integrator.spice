@@ -20,14 +20,9 @@ xmloadl MIRROR IOTA VDDA VDDA sg13_hv_pmos w=5u l=4u ng=5 $ 0.25 uA at gm/ID 13,
 xmloadr OUT IOTA VDDA VDDA sg13_hv_pmos w=5u l=4u ng=5 $ matches xmloadl
 
 * CAPACITORS
-xcint SUM FB cap_cmim w=40.771u l=40.771u $ 2.5 pF with the fringe term
-xcsum SUM VSS cap_cmim w=36.462u l=36.462u $ 2 pF, sets the loop crossover
-
-* WIRE LOADS
-xcwsum SUM VSS cparasitic c=5f
-xcwout OUT VSS cparasitic c=5f
-xcwfoldl FOLDL VSS cparasitic c=3f
-xcwfoldr FOLDR VSS cparasitic c=3f
-xcwmirror MIRROR VSS cparasitic c=3f
+* PLUS is the top plate. It faces SUM on both capacitors, so the bottom plate's capacitance to
+* the substrate loads FB, which the OTA drives, and not the summing node.
+xcint SUM FB cap_cmim w=40.77u l=40.77u $ 2.5 pF with the fringe term, one plate on the 5 nm grid
+xcsum SUM VSS cap_cmim w=36.46u l=36.46u $ 2 pF, sets the loop crossover
 
 .ends
