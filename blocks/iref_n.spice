@@ -30,10 +30,4 @@ xsecond6 second_5 GN second_6 VSS sg13_hv_nmos w=1.2u l=28u ng=1
 xsecond7 second_6 GN second_7 VSS sg13_hv_nmos w=1.2u l=28u ng=1
 xsecond8 second_7 GN VSS VSS sg13_hv_nmos w=1.2u l=28u ng=1
 xcascode2 OUT2 VCN drain2 VSS sg13_hv_nmos w=1u l=1u ng=1 $ density of the switch_pair cascodes, so drain2 sits with SINK
-
-* WIRE LOADS
-xcgate GN VSS cparasitic c=20f
-xcsink SINK VSS cparasitic c=5f
-xcdrain2 drain2 VSS cparasitic c=3f
-xcout2 OUT2 VSS cparasitic c=5f
 .ends

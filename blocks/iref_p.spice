@@ -19,8 +19,4 @@ xsource5 source_4 GP source_5 VDDA sg13_hv_pmos w=2.5u l=14u ng=1
 xsource6 source_5 GP source_6 VDDA sg13_hv_pmos w=2.5u l=14u ng=1
 xsource7 source_6 GP source_7 VDDA sg13_hv_pmos w=2.5u l=14u ng=1
 xsource8 source_7 GP VDDA VDDA sg13_hv_pmos w=2.5u l=14u ng=1
-
-* WIRE LOADS
-xcgate GP VDDA cparasitic c=20f
-xcsource SOURCE VDDA cparasitic c=5f
 .ends
