@@ -27,13 +27,18 @@ TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)")
 # ngspice 45 evaluates OSDI devices at the last Newton iterate even after it rejects a time step,
 # so one diverged iteration at a latch edge leaves NaN in every retry and the run stops with
 # "timestep too small". A stopped run is therefore started again by .ic from the node voltages of
-# its last accepted point clear of a clock edge, with a tighter step ceiling if it made no headway.
+# its last accepted point clear of a clock edge, with a tighter attempt if it made no headway.
+# The same fault can settle the decision flip-flop's master latch in its other state in a quiet
+# half cycle, so a stretch in which D changes away from a rising CLK edge is run again with the
+# next attempt.
 # Trapezoidal integration rang at the flip-flop's clock edges and flipped its master latch at
 # ss_cold with D held, so every attempt uses gear.
 # cshunt puts 1 fF from every netlist node to VSS, within the estimated wire load of any net.
 # The default chgtol of 10 fC, or reltol 1e-3, let the steering edges lose enough charge to move the
-# rebuilt current by 4 to 9 nA, so the tolerances are 1e-4 and 0.1 fC.
+# rebuilt current by 4 to 9 nA. A charge tolerance of 1 fC gave the same windows as 0.1 fC in the
+# conv runs at tt, in fewer time points at the clock edges but with more latch flips.
 ATTEMPTS = [
+    {"tmax": "40n", "options": "method=gear reltol=1e-4 chgtol=1e-15 cshunt=1e-15"},
     {"tmax": "40n", "options": "method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15"},
     {"tmax": "10n", "options": "method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15"},
     {"tmax": "2n", "options": "method=gear maxord=1 reltol=1e-4 chgtol=1e-16 cshunt=1e-15"},
@@ -41,6 +46,8 @@ ATTEMPTS = [
 RESTARTS = 400
 FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal", re.M)
 STOPPED = re.compile(r"Timestep too small")
+WORK = {"time_points": re.compile(r"^Transient timepoints = (\d+)", re.M),
+        "simulator_seconds": re.compile(r"^Transient analysis time = ([0-9.]+)", re.M)}
 LOOP_ONLY = re.compile(r"^(sum_copy|vdda_copy|iota_copy|xcopy\.)")
 
 
@@ -124,7 +131,7 @@ def piece_deck(first, state, start, stop, attempt, parameters):
                   "alterparam sum0=$&sum_start", "reset"]
     else:
         lines += [state, ".control", "set num_threads=1"]
-    lines += [step, "write piece.raw", ".endc", ".end"]
+    lines += [step, "write piece.raw", "rusage totiter tranpoints tranit trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -136,6 +143,7 @@ def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE
     pieces, start, state, level = [], 0.0, "", 0
     restarts = reruns = 0
     rerun_until = None
+    work = dict.fromkeys(WORK, 0.0)
     started = time.monotonic()
     while start < end * (1 - 1e-12):
         if restarts + reruns > RESTARTS:
@@ -156,6 +164,9 @@ def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE
             raise SimulationError(f"ngspice failed without a result; see {log}")
         names, values = read_raw(raw)
         raw.unlink()
+        for key, pattern in WORK.items():
+            found = pattern.search(text)
+            work[key] += float(found[1]) if found else 0.0
         missing = [name for name in TRACES if name not in names]
         if missing:
             raise SimulationError(f"{raw} lacks {', '.join(missing)}; see {log}")
@@ -204,7 +215,7 @@ def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE
         if finished and finished(*joined):
             break
     order = numpy.argsort(joined[0], kind="stable")
-    return joined[0][order], joined[1][order], restarts, reruns
+    return joined[0][order], joined[1][order], restarts, reruns, work
 
 
 def decision_changes(times, d, vddd):
@@ -272,7 +283,7 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        times, traces, restarts, reruns = simulate(folder, cycles, parameters, vddd, closed, args.piece)
+        times, traces, restarts, reruns, work = simulate(folder, cycles, parameters, vddd, closed, args.piece)
     except (OSError, SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -287,6 +298,8 @@ def main(argv=None):
     print(f"flip_reruns = {reruns}")
     print(f"cycles = {done}")
     print(f"cycles_per_minute = {done / minutes:.1f}")
+    print(f"time_points = {work['time_points']:.0f}")
+    print(f"simulator_seconds = {work['simulator_seconds']:.1f}")
     print(f"stray_d_changes = {len(stray)}")
     if len(stray):
         shown = ", ".join(f"{value * 1e6:.4f} us" for value in stray[:10])

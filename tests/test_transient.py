@@ -135,7 +135,7 @@ def test_balance_adds_back_the_charge_left_on_the_electrode():
 # LATCH FLIP RERUN
 class FakeNgspice:
     """Writes a piece's raw file as ngspice would: D low throughout, except that a run with the
-    first attempt's step ceiling flips D high at absolute time `flip`, mid-cycle, `flips` times."""
+    first attempt's options flips D high at absolute time `flip`, mid-cycle, `flips` times."""
 
     def __init__(self, flip, flips=1):
         self.flip = flip
@@ -145,16 +145,17 @@ class FakeNgspice:
 
     def __call__(self, command, cwd, stdout, stderr):
         deck = (cwd / command[-1]).read_text()
-        duration, ceiling = re.search(r"^tran 4u (\S+) 0 (\S+)$", deck, re.M).groups()
+        duration = re.search(r"^tran 4u (\S+) 0 \S+$", deck, re.M)[1]
+        options = re.search(r"^\.option (.+)$", deck, re.M)[1]
         times = numpy.linspace(0.0, float(duration), 2001)
         absolute = times + self.start
-        flipping = ceiling == "40n" and self.flips > 0 and absolute[0] < self.flip < absolute[-1]
+        flipping = options == transient.ATTEMPTS[0]["options"] and self.flips > 0 and absolute[0] < self.flip < absolute[-1]
         d = numpy.where(flipping & (absolute > self.flip), 1.2, 0.0)
         self.flips -= flipping
         rows = numpy.column_stack([times, d, numpy.full_like(times, -5e-6), numpy.full_like(times, 1.5),
                                    numpy.full_like(times, 1.4), numpy.full_like(times, 1.5)])
         raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)"], rows.tolist())
-        self.calls.append((self.start, float(duration), ceiling))
+        self.calls.append((self.start, float(duration), options))
         return subprocess.CompletedProcess(command, 0)
 
 
@@ -170,9 +171,10 @@ def test_flipped_stretch_is_run_again_with_a_tighter_attempt(tmp_path, monkeypat
         return original(first, state, start, stop, attempt, parameters)
 
     monkeypatch.setattr(transient, "piece_deck", deck)
-    times, traces, restarts, reruns = transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
+    times, traces, restarts, reruns, work = transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
     assert reruns == 1 and restarts == 0
-    assert [call[2] for call in fake.calls] == ["40n", "10n", "40n"]
+    levels = [[attempt["options"] for attempt in transient.ATTEMPTS].index(call[2]) for call in fake.calls]
+    assert levels == [0, 1, 0]
     assert fake.calls[1][0] < 13.49e-6 and fake.calls[1][0] > 13.0e-6
     assert fake.calls[1][0] + fake.calls[1][1] == pytest.approx(20e-6)
     assert times[-1] == pytest.approx(32e-6)
