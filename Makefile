@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+SAMPLES ?= 0
 
 .PHONY: all gmid layout figures unit signoff test conv leadin iref300 crossings bench clean
 
@@ -33,13 +34,23 @@ figures: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The converter's run holds the long loop transients, so it starts first, in the background, and the
+# drawn cells' runs share the remaining cores.
 signoff: gmid layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@( $(SIGNOFF) run signoff/ostium.toml -j 6 > build/logs/ostium.log 2>&1; echo $$? > build/logs/ostium.status ) & \
+	status=0; \
+	for config in $(filter-out signoff/ostium.toml,$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		$(SIGNOFF) run $$config -j 2 || status=1; \
+	done; \
+	wait; \
+	echo "== $(SIGNOFF) run signoff/ostium.toml"; \
+	cat build/logs/ostium.log; \
+	[ "$$(cat build/logs/ostium.status)" = 0 ] || status=1; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: unit signoff
 
@@ -55,12 +66,12 @@ iref300: gmid layout
 	$(SIGNOFF) sim signoff/ostium.toml iref --corner $(CORNER) --samples 300 --out build/sim/iref300
 
 crossings: gmid layout
-	$(SIGNOFF) sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --out build/sim/crossings
+	$(SIGNOFF) sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0 --out build/sim/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv --corner ss_cold,ff_low,ss_bcs,ff_wcs --at iin=0 --out build/sim/crossings_conv
 
 # ONE BENCH
 bench: gmid layout
-	$(SIGNOFF) sim signoff/ostium.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
+	$(SIGNOFF) sim signoff/ostium.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/sim/$(BENCH)
 
 clean:
 	rm -rf build

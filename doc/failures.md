@@ -21,7 +21,15 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **IOTA 9 to 20 % high.** It was scaled by W/L with a different L. IOTA and ICMP are now 16 and 8 units of the diode's unit device.
 - **No headroom for the VCP leg.** Two PMOS VSG and a cascoded NMOS sink do not fit in 3.0 V at ss and -40 C. That one sink has no cascode, and its systematic error is inside the measured gain error.
 - **Wrong operating points in mismatch samples.** Newton, gmin and source stepping failed, and the transient fallback left the 31 nA PMOS gate line unsettled, giving I+ or I- near zero. `.nodeset` on the bias gate lines and level-shifter latch nodes that follow D fixed all 90 samples.
+- **Iref spread from one reference unit.** Iref, the converter's gain, had a random sigma of 0.88 % at tt and 0.58 % at ss_cold after the 1:32 chain became 4 um units, mostly from the single NMOS unit that sets the PMOS reference leg (`signoff sim signoff/ostium.toml iref --corner C --samples 30`, figure gain_error_pct). That leg is now two separately instanced units at 250 nA, and the sigma is 0.33 % at tt and 0.35 % at ss_cold.
 - **Tolerance lost after reset.** An `option reltol` in `.control` is dropped by `reset`, so early runs used 1e-3 and showed about 1 fC of numerical noise in the pulse bench. Options now sit in the netlist.
+
+## Layout
+
+- **Estimated wire loads in a drawn cell.** LVS refused the integrator's schematic while it still held cparasitic wire loads, which the layout does not have. Drawn cells keep none, and their extraction supplies the wiring.
+- **Implant gaps between PCells.** The input pair's units at a 2.6 um pitch left 0.28 um gaps between each PCell's pSD (pSD.b). One pSD rectangle now covers the whole pair.
+- **N-well enclosure of a thick-oxide tap.** The n-well must enclose an N+ tap inside thick oxide by 0.62 um (NW.e1), and the first wells gave 0.5 um. Both integrator wells were enlarged.
+- **Metal rules at via ends.** The integrator script's Metal3 columns were drawn with swapped ends when the first point was the upper one, so their end vias stuck out (M3.c1). Via1 on the tap strips sat at the strip ends (V1.c1), a Via2 had no Metal2 under it (V2.c1), a drain landing was a lone 0.09 um2 piece of Metal2 (M2.d), and a VSS landing was 0.135 um from the tap's Metal1 (M1.b). Each was mended in the script.
 
 ## Whole loop
 
@@ -31,3 +39,5 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Trapezoidal integration flipped the flip-flop.** At ss_cold with trapezoidal integration and reltol 1e-3, the master latch of the decision flip-flop flipped on a clock edge with its D input held high, so D changed only at the restarts and the rebuilt current was 0 nA at +80 nA applied. Gear integration shows no such flip, and every loop run now uses gear.
 - **Charge lost at the steering edges.** These figures are from `signoff sim signoff/ostium.toml conv --corner tt` runs, with the first attempt's tolerances set through `python3 -m ostium.transient conv --options` in a copy of the configuration. With gear and ngspice's default charge tolerance (chgtol 10 fC) the rebuilt current at tt and +80 nA was 88.7 nA. With chgtol 0.1 fC and reltol 1e-3 it was 78.6 nA at +80 nA but 4.4 nA at 0 nA applied, and windows of 120 cycles along that run wandered by several nA. With reltol 1e-4 and chgtol 0.1 fC the same benches gave 79.9 nA at +80 nA and 0.48 nA at 0 nA. The loop runs use reltol 1e-4 and chgtol 0.1 fC, at about 25 cycles a minute.
 - **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their Vt and beta mismatch by the square root of m), the counter's input is one kit inverter instead of a flip-flop, and the equilibrium copy of the integrator is present only in the first piece. With gear, reltol 1e-4, a 0.1 fC charge tolerance and a 40 ns step ceiling the loop runs at about 25 cycles a minute, so the whole 2048-cycle conversion does not fit signoff's 30-minute run limit. Writing the unit arrays with m raised the random spread of Iref's absolute value (sigma 0.9 % at tt over 30 samples against 0.6 % with separate units), which no row holds yet (`signoff sim signoff/ostium.toml iref --corner tt --samples 30`, before and after the change).
+- **Latch flips at the tight tolerances.** The decision timing check added to every loop run found D changing away from a rising CLK edge even with gear, reltol 1e-4, chgtol 0.1 fC and a 40 ns ceiling: twice in 400 cycles at -80 nA and at +80 nA (tt, conv runs of the landed schematic). At 121.37 us of the +80 nA run, 370 ns after a rising edge with CMP low throughout, the master latch node of the kit flip-flop went from 1.2 V to 0 V within one 3.8 ns step, taken after the simulator had cut its 40 ns step, and Q followed. We take it for the rejected-step fault above settling the latch in its other state, since the same stretch run again with tighter steps keeps the latch. The landed runs had such flips unseen, and the loop followed the wrong decision, so their windows stayed plausible. A stretch with a flip is now run again from the last point clear of an edge before it, with the next tighter attempt, and the run fails if D still changes away from a rising edge.
+- **Looser tolerances flip more often.** With chgtol 1 fC and a 200 ns ceiling, the conv runs at tt showed 7, 13 and 8 flips in 360 to 380 cycles at -80, 0 and +80 nA. Slower clock edges (20 ns instead of 5 ns) took more Newton iterations and stopped within 10 cycles. Neither is used.
