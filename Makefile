@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all gmid layout figures unit signoff test conv leadin iref300 crossings bench clean
+.PHONY: all gmid layout extract figures unit signoff test conv leadin iref300 crossings bench clean
 
 KLAYOUT ?= klayout
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
@@ -24,6 +24,18 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<
 
+# EXTRACTION WITH MERGED FINGERS
+# Magic writes every finger as a device of its own: the integrator's 14 devices became 121, which
+# nearly doubled the loop's devices. The converter's benches simulate the extraction with parallel
+# fingers merged back into the schematic's devices, and every wiring capacitance kept.
+MERGED := integrator
+
+extract: layout
+	@for cell in $(MERGED); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) -m ostium.merge build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # CELL PICTURES
 figures: layout
 	@for cell in $(CELLS); do \
@@ -36,7 +48,7 @@ unit:
 
 # The converter's run holds the long loop transients, so it starts first, in the background, and the
 # drawn cells' runs share the remaining cores.
-signoff: gmid layout
+signoff: gmid layout extract
 	@mkdir -p build/logs
 	@( $(SIGNOFF) run signoff/ostium.toml -j 6 > build/logs/ostium.log 2>&1; echo $$? > build/logs/ostium.status ) & \
 	status=0; \
@@ -55,22 +67,22 @@ signoff: gmid layout
 test: unit signoff
 
 # MAIN JOB
-conv: gmid layout
+conv: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml conv --corner $(CORNER) --out build/sim/conv
 
 # REVIEW RUNS
-leadin: gmid layout
+leadin: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml conv_leadin --corner tt --at iin=0 --out build/sim/leadin
 
-iref300: gmid layout
+iref300: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml iref --corner $(CORNER) --samples 300 --out build/sim/iref300
 
-crossings: gmid layout
+crossings: gmid layout extract
 	$(SIGNOFF) sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0 --out build/sim/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv --corner ss_cold,ff_low,ss_bcs,ff_wcs --at iin=0 --out build/sim/crossings_conv
 
 # ONE BENCH
-bench: gmid layout
+bench: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/sim/$(BENCH)
 
 clean:
