@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand from the kit's model files and reported only faults they could show.
-A second reading of the plan added case H1.
+A second reading of the plan added case H1, and a review of the first design on transistors added cases L1 to L4.
 Each finding below has its failing case, its severity, the fix taken into the design, and the bench or run that covers it.
 No limit of the specification was eased.
 
@@ -71,3 +71,23 @@ No limit of the specification was eased.
      - windows fail to open or close
      - The counter must capture D on the falling CLK edge before any other use, or constrain D's minimum input delay with the real clock latency.
      - not yet built (window counter RTL and flow); listed in signoff/pending
+   * - L1
+     - The loop transient ran at 20 to 33 cycles a minute, so the whole 2048-cycle conversion needed about 75 minutes of one thread against signoff's 30-minute run limit, and CI took 46 minutes without it.
+     - blocks conversion_full
+     - The first attempt uses a 1 fC charge tolerance, which gave the same windows as 0.1 fC at tt; a run stops once its windows have closed; the conversion's bench gets patience 3.
+     - option study in doc/review_runs.md; cycles_per_minute, time_points and simulator_seconds printed by every loop run; row conversion_full
+   * - L2
+     - Large or rejected time steps flip the decision flip-flop: with reltol 1e-3 Q fell with CLK low, and even at the tight tolerances D changed twice in 400 cycles away from a clock edge, so a run can look plausible and be wrong.
+     - corrupts any loop result
+     - Every loop run checks that D changes only within 100 ns after a rising CLK edge, runs a flipped stretch again with the next tighter attempt, prints stray_d_changes and flip_reruns, and fails if a stray change is left.
+     - tests/test_transient.py (changes at a falling edge, in mid-cycle and past the delay fail; a flipped stretch is run again; a flip at every attempt fails); every conv, conv_full and power run
+   * - L3
+     - Hysteresis spread: Delta mean - 3 sigma near 59 mV at ss_cold in a 30-sample run, against the 60 mV bound, and 12 of those 30 runs failed in the cmp bench.
+     - blocks hysteresis under mismatch
+     - Comparator load area resized; cmp bench made to run every sample.
+     - own row hysteresis_spread (30 samples at every corner, mean +- 3 sigma in 60 to 150 mV)
+   * - L4
+     - Reference gain: Iref's absolute value had a sigma of 0.88 % at tt over 30 samples, mostly from the single unit that set the PMOS reference leg, and the IP has no trim.
+     - gain error up to 2 nA at 80 nA
+     - The leg that sets Iref is two separately instanced 4/96 um units; sigma 0.33 % at tt and 0.35 % at ss_cold.
+     - own row reference_gain (30 samples at every corner, mean +- 3 sigma within +-2 %)
