@@ -29,12 +29,39 @@ The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOh
 
 ## Starting point of SUM (R7)
 
-`make leadin` runs one transient at tt and 0 nA and rebuilds two 256-cycle windows from it, one after 64 lead-in cycles and one after 900. It has not been run at the final tolerances (reltol 1e-4, chgtol 0.1 fC), where its 1236 cycles take about 45 minutes, and it stands in signoff/pending. Runs at reltol 1e-3 were discarded, since that tolerance alone moved the rebuilt current by several nA (doc/failures.md).
+`make leadin` runs one transient at tt and 0 nA and rebuilds two 256-cycle windows from it, one after 64 lead-in cycles and one after 900. Its run at the final tolerances (`signoff sim signoff/ostium.toml conv_leadin --corner tt --at iin=0`, on the core with the integrator, iref_n and iref_p extracted and the comparator and switch_pair as schematics) gave 0.0000 nA in both windows (window starts at cycles 67 and 903), so the difference is 0.0000 nA against the 0.3 nA bound. The charge balance of the two windows is -0.0015 and -0.0013 nA. The run took 1181 cycles at 32.1 cycles a minute, with 12 flip reruns and 2 restarts.
 
-## Simulator rate (R9)
+## Loop simulation rate (R9, L1, L2)
 
-The conv runs of `make test` ran at 20 to 33 cycles a minute on one thread each (the figure cycles_per_minute of bench conv). The whole conversion of 2140 cycles would take about 75 minutes, so conv_full times out under signoff's 30-minute run limit and stands in signoff/pending.
+The option study ran the conv bench at tt with `python3 -m ostium.transient conv --options ... --tmax ...` on the netlists that `signoff sim signoff/ostium.toml conv --corner tt --at iin=I` had written for the schematic core before the bias change, so every set saw the same circuit, window rules and starting point. Each run stops once its window has closed. The rates were measured while other simulations shared the eight cores (load 4 to 25), so they compare only roughly. The rebuilt currents are the figure that decides.
 
+| first attempt (gear, reltol 1e-4, cshunt 1 fF) | rebuilt at -80 / 0 / +80 nA | charge balance at -80 / 0 / +80 nA | flip reruns | cycles a minute |
+|---|---|---|---|---|
+| chgtol 0.1 fC, 40 ns ceiling (the landed set) | -80.0781 / 0.0000 / 79.8872 | -79.9636 / 0.0007 / 79.9567 | 2 / 4 / 1 | 36.4 / 25.2 / 36.0 |
+| chgtol 1 fC, 40 ns, reruns at 10 ns | -80.0781 / 0.0000 / 79.8872 | -79.9636 / 0.0009 / 79.9568 | 4 / 3 / 2 | 41.4 / 33.6 / 50.2 |
+| chgtol 1 fC, 40 ns, reruns at the landed set (chosen) | -80.0781 / 0.0000 / 79.8872 | -79.9636 / 0.0009 / 79.9568 | 3 / 5 / 4 | 48.3 / 31.6 / 47.2 |
+| chgtol 1 fC, 100 ns | stopped / stopped / 79.8872 | - / - / 79.9567 | 6+ / 5+ / 3 | 25.6 / 30.2 / 50.6 |
+| chgtol 1 fC, no ceiling | - / - / 79.8872 | - / - / 79.9654 | - / - / 12 | - / - / 31.7 |
+| chgtol 1 fC, 200 ns, no reruns | 7, 13 and 8 stray changes of D: failed | | | 32.8 / - / 33.3 |
+| reltol 3e-4 or 1e-3, chgtol 1 fC, 40 ns | stopped after 10 to 85 cycles | | 2 to 6 | 5 to 51 |
+
+The charge balance adds the charge left on Cint and the electrode between the window's ends back to the rebuilt current, so it carries no window error and shows the simulator's own charge accuracy. The chosen set moves no rebuilt current and no balance by more than 0.001 nA against the landed set, and ran 1.25 to 1.33 times as fast. Runs marked stopped were ended by hand once they fell behind, and their rows are incomplete. The rows with a dash were run at +80 nA only.
+
+Single 16-cycle pieces at tt and +80 nA, started as the conv bench starts, show where the time goes. With the landed set, 3450 of 5084 time points lie within 200 ns after the two clock edges, in the decision flip-flop, and the 40 ns ceiling sets most of the rest.
+
+| piece options | time points | simulator seconds |
+|---|---|---|
+| chgtol 0.1 fC, 40 ns (landed) | 5084 | 27.9 |
+| chgtol 0.1 fC, no ceiling | 3614 | 21.5 |
+| chgtol 1 fC, no ceiling | 2284 | 15.7 |
+| chgtol 1 fC, 200 ns | 2465 | 15.6 |
+| chgtol 3 fC, no ceiling | 1940 | 14.2 |
+| chgtol 1 fC, no ceiling, trtol 20 | 1749 | 12.3 |
+| chgtol 1 fC, no ceiling, 20 ns clock edges | stopped at 37 us | 22.5 |
+
+Fewer points per piece did not carry over to whole runs, because each looser set flipped the flip-flop more often and every flip costs a rerun. The clock edges hold most of the work at every setting.
+
+The whole conversion (conv_full, 2048 cycles at +50 nA) RATE_HERE
 ## Junction areas
 
 The blocks leave as, ad, ps and pd at zero, and the kit's sg13_hv_nmos and sg13_hv_pmos subcircuits then compute them. An operating point of one iref_n segment (sg13_hv_nmos, W 1.2 µm, L 28 µm) with `show n.xm.nsg13_hv_nmos : as ad ps pd` gives as = ad = 0.408 µm² and ps = pd = 3.08 µm, so the simulated junctions are not zero.
