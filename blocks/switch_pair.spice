@@ -30,10 +30,4 @@ xsourceoff source_dump dlow SOURCE VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 $ match
 xsourcecascode SUM VCP source_out VDDA sg13_hv_pmos w=2u l=1u ng=1 $ weak inversion at 125 nA, density of the bias xvcp
 xsourcedump VSS VCP source_dump VDDA sg13_hv_pmos w=2u l=1u ng=1 $ matches xsourcecascode
 
-* WIRE LOADS
-xcsum SUM VSS cparasitic c=5f
-xcdhigh dhigh VSS cparasitic c=3f
-xcdlow dlow VSS cparasitic c=3f
-xcvcn VCN VSS cparasitic c=10f
-xcvcp VCP VSS cparasitic c=10f
 .ends
