@@ -31,6 +31,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **N-well enclosure of a thick-oxide tap.** The n-well must enclose an N+ tap inside thick oxide by 0.62 um (NW.e1), and the first wells gave 0.5 um. Both integrator wells were enlarged.
 - **Metal rules at via ends.** The integrator script's Metal3 columns were drawn with swapped ends when the first point was the upper one, so their end vias stuck out (M3.c1). Via1 on the tap strips sat at the strip ends (V1.c1), a Via2 had no Metal2 under it (V2.c1), a drain landing was a lone 0.09 um2 piece of Metal2 (M2.d), and a VSS landing was 0.135 um from the tap's Metal1 (M1.b). Each was mended in the script.
 
+- **Gate lines beside the switch drain straps.** In the first switch_pair layout each NMOS switch's gate line ran for about 8 um beside its own Metal1 strap to the cascode, 1.1 to 1.2 fF of gate-to-drain coupling, and the SINK and SOURCE tracks ran beside the dhigh and dlow tracks. Every pulse then carried about -0.4 fC, so pulse_charge was 0.418, 0.551 and 0.262 fC at tt, ss_cold and ff_hot (`signoff run signoff/switch_pair.toml`). Removing couplings from the extracted netlist one group at a time put the strap couplings first. Each switch's gate now leaves on the side away from its strap and the SINK and SOURCE tracks moved, and the row gives 0.21, 0.431 and 0.119 fC.
+
 ## Whole loop
 
 - **Wrong starting point for SUM.** A plain `op` has no solution for the loop's floating nodes (SUM and OUT have no DC path), and its transient fallback gave the equilibrium copy 1.33 V instead of VINT. The loop then started 170 mV off and D stuck low. The copy's operating point is now read from an initial transient solution, where `.ic` holds the loop's nodes.
