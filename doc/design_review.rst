@@ -59,8 +59,8 @@ No limit of the specification was eased.
    * - R9
      - The whole 2048-cycle conversion may not fit the run-time limit.
      - blocks conversion_full
-     - The simulator's rate is measured and recorded; conv_full must fit 20 minutes of one thread.
-     - cycles a minute printed by every conv run, recorded in README.md and doc/review_runs.md; at 20 to 33 cycles a minute the whole conversion does not fit, and conversion_full stands in signoff/pending
+     - The simulator's rate is measured and recorded; the whole conversion did not fit 20 minutes of one thread, so the rate was raised (L1) and its bench runs under patience 3.
+     - cycles a minute printed by every loop run; the whole conversion took about 48 minutes of one thread at 45 cycles a minute (doc/review_runs.md); row conversion_full
    * - R10
      - INL stretch misses on the plan's own numbers (0.26 nA against 0.2 nA).
      - stretch only

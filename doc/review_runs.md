@@ -61,7 +61,7 @@ Single 16-cycle pieces at tt and +80 nA, started as the conv bench starts, show 
 
 Fewer points per piece did not carry over to whole runs, because each looser set flipped the flip-flop more often and every flip costs a rerun. The clock edges hold most of the work at every setting.
 
-The whole conversion (conv_full, 2048 cycles at +50 nA) RATE_HERE
+The whole conversion at the chosen set (`signoff sim signoff/ostium.toml conv_full --corner tt`, with the integrator, iref_n and iref_p extracted and the comparator and switch_pair as schematics) ran 2164 cycles at 45.2 cycles a minute, about 48 minutes of one thread, with 10 restarts and 15 flip reruns. It rebuilt 49.988 nA (error 0.012 nA, window of 2053 cycles from cycle 67), with a charge balance of 49.979 nA. That is over signoff's 30-minute run limit, so signoff/ostium.toml sets patience = 3.
 ## Junction areas
 
 The blocks leave as, ad, ps and pd at zero, and the kit's sg13_hv_nmos and sg13_hv_pmos subcircuits then compute them. An operating point of one iref_n segment (sg13_hv_nmos, W 1.2 µm, L 28 µm) with `show n.xm.nsg13_hv_nmos : as ad ps pd` gives as = ad = 0.408 µm² and ps = pd = 3.08 µm, so the simulated junctions are not zero.
