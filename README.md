@@ -19,16 +19,16 @@ A conversion opens on a rising edge of D, runs at least N cycles and closes befo
                   IBIAS 1 uA ── bias ── IOTA, ICMP, IFEED, VCP, VCN
 ```
 
-| block | file | content |
-|---|---|---|
-| bias | blocks/bias.spice | NMOS diode for IBIAS, unit-device mirrors for the integrator (0.5 µA), comparator (0.25 µA) and the 125 nA feed, cascode gate lines |
-| integrator | blocks/integrator.spice | PMOS-input folded-cascode OTA (tail 3.3 µA), Cint 2.5 pF and C_S 2 pF cap_cmim |
-| iref_n | blocks/iref_n.spice | NMOS diode, sink and second output, each eight series segments of 1.2/28 µm |
-| iref_p | blocks/iref_p.spice | PMOS diode and source, each eight series segments of 2.5/14 µm |
-| switch_pair | blocks/switch_pair.spice | output and dump cascodes for each source, switches at their sources, level shifter 1.2 V to VDDA, drivers |
-| comparator | blocks/comparator.spice | PMOS pair with a 3:1 cross-coupled load, current-starved gain stage and inverter, last inverter on VDDD |
-| riso | blocks/riso.spice | four rhigh bars, 100 kΩ typical |
-| ostium | blocks/ostium.spice | top level and wire loads; the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD |
+| block | file | drawn | content |
+|---|---|---|---|
+| bias | blocks/bias.spice | no | NMOS diode for IBIAS, unit-device mirrors for the integrator (0.5 µA), comparator (0.25 µA) and the 125 nA feed, cascode gate lines |
+| integrator | blocks/integrator.spice | layout/integrator.py | PMOS-input folded-cascode OTA (tail 3.3 µA), Cint 2.5 pF and C_S 2 pF cap_cmim |
+| iref_n | blocks/iref_n.spice | layout/iref_n.py | NMOS diode, sink and second output, each eight series segments of 1.2/28 µm |
+| iref_p | blocks/iref_p.spice | layout/iref_p.py | PMOS diode and source, each eight series segments of 2.5/14 µm |
+| switch_pair | blocks/switch_pair.spice | layout/switch_pair.py | output and dump cascodes for each source, switches at their sources, level shifter 1.2 V to VDDA, drivers |
+| comparator | blocks/comparator.spice | no | PMOS pair with a 3:1 cross-coupled load, current-starved gain stage and inverter, last inverter on VDDD |
+| riso | blocks/riso.spice | no | four rhigh bars, 100 kΩ typical |
+| ostium | blocks/ostium.spice | no | top level and wire loads between the blocks; the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD |
 
 Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` writes into build/gmid (ostium/gmid.py).
 
@@ -47,24 +47,36 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-Every figure below is from schematic netlists with estimated wire loads (no block is drawn yet), made by `make test`, that is `signoff run signoff/ostium.toml`, in a clean clone. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V).
+The figures below come from one `make test` in a clean clone, that is `signoff run` on every configuration in signoff/. In the converter's configuration the integrator, iref_n, iref_p and switch_pair are simulated from their extracted layouts (marked x), and bias, comparator, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V).
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 0.08 / 0.00 / 0.11 | 0.08 / 0.00 / 0.02 | 0.08 / 0.00 / 0.11 | x+s | conv |
+| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | 0.05 | | | x+s | conv_full |
+| OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | x | ota |
+| loop phase margin | ≥ 60 deg | 89.7 | 81.6 | 104.8 | x+s | ota |
+| hysteresis Δ | 60 to 150 mV | 102.5 | 88.8 | 114.0 | s | cmp |
+| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -0.97 to +1.13 | -1.06 to +1.24 | -0.90 to +1.05 | x+s | iref |
+| input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 8.3 | | | x+s | noise |
+| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 21.9 | | | x+s | power |
+| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.18 | 0.41 | 0.09 | x+s | pulse |
+| Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.06 to +1.20 | -1.20 to +1.18 | -0.96 to +1.20 | x+s | iref |
+| SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.8 to +6.4 | -6.1 to +5.9 | -7.4 to +7.1 | x | ota |
+| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | not met, see signoff/pending | | | s | cmp |
+| model against transistors | ≤ 2 nA | not built | | | | |
+| INL on the model (stretch) | ≤ 0.2 nA | not built | | | | |
+| window counter bench, reset, route and slack | | not built | | | | |
+
+The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.51, 3.00 and 2.08 MHz). The comparator's decision delay for 20 mV of overdrive is 323, 323 and 301 ns, and it draws 0.59 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D after 1 to 12 flip reruns. The conv runs ran at 17.5 to 53.4 cycles a minute on one thread, and the whole conversion ran 2159 cycles at 42.8 cycles a minute, about 50 minutes, which is why signoff/ostium.toml sets patience = 3.
+
+Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
+
+| cell | area (µm²) | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 1.23 / 0.48 / 0.60 | 0.08 / 0.00 / 1.23 | 0.08 / 0.97 / 0.11 | conv |
-| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | not met: the run times out | | | conv_full |
-| OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | ota |
-| loop phase margin | ≥ 60 deg | 91.7 | 83.7 | 106.5 | ota |
-| hysteresis Δ | 60 to 150 mV | 102.5 | 88.8 | 114.0 | cmp |
-| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -1.03 to +1.01 | -1.10 to +1.09 | -0.98 to +0.95 | iref |
-| input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 10.2 | | | noise |
-| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 21.2 | | | power |
-| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.12 | 0.33 | 0.11 | pulse |
-| model against transistors | ≤ 2 nA | not built | | | |
-| INL on the model (stretch) | ≤ 0.2 nA | not built | | | |
-| window counter bench, reset, route and slack | | not built | | | |
-
-The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.44, 2.93 and 2.02 MHz). The comparator's decision delay for 20 mV of overdrive is 323, 323 and 301 ns, and it draws 0.59 µA. The loop transients ran at 20 to 33 cycles a minute on one thread, so the 2048-cycle conversion would need about 75 minutes against signoff's 30-minute run limit. signoff/pending lists this and every other open item.
+| integrator | 11321 | OTA gain alone, ≥ 60 dB | 89.0 | 88.8 | 89.1 |
+| iref_n | 1817 | sink and second output against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.90 to +0.77 | -0.97 to +0.84 | -0.84 to +0.73 |
+| iref_p | 1257 | source against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.52 to +0.54 | -0.58 to +0.60 | -0.48 to +0.49 |
+| switch_pair | 1181 | steered charge error per pulse, ≤ 2 fC | 0.21 | 0.43 | 0.12 |
 
 ## Use
 
@@ -78,21 +90,35 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `make test` took 46 minutes on 8 cores, 30 of them the conv_full run that times out.
+A whole `bash .ci/run` took 63 minutes on 8 cores, most of it the whole conversion.
 
-`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, and `make iref300` runs 300 mismatch samples of the reference imbalance.
+`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml).
 
 ## Simulation
 
 Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium, which a unity-gain copy of the integrator finds in the same run (benches/loop_start.spice). Small-signal benches close the integrator's DC path with a 1e15 H bench inductor.
 
-The loop transients (conv, conv_full, power) run through ostium/transient.py. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step, so a diverged iteration at a latch edge stops a run with "timestep too small". The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. Each result prints the number of restarts and the simulator's rate in cycles a minute. The failures met on the way are in doc/failures.md.
+The loop transients (conv, conv_full, power) run through ostium/transient.py. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
 
 The noise figure is an estimate from `.noise`: ngspice has no periodic noise analysis and its devices are silent in transient. The bench reads the noise of the current into Cint in each switch state, averages the two spectra and weights them by the sinc² of a 2048-cycle conversion from 0.1 Hz to 1 MHz.
+
+## Layout
+
+Each drawn cell has one KLayout script in layout/ that places the kit's PCells (library SG13_dev) and wires them with straight metal. `make layout` writes build/layout/CELL.gds, and `make figures` draws doc/figures/CELL.png from it. No GDS is committed.
+
+| cell | matching |
+|---|---|
+| iref_n | the 24 segments of diode, sink and second output in one stack, ordered DSTTSD four times, so the three devices share their centroid; a shorted dummy row at each end |
+| iref_p | the 16 segments of diode and source ordered DSSD four times, with dummy rows at the ends |
+| integrator | input pair as dummy, ABBA three times, dummy, in its own n-well on TAIL; folding sinks, cascodes and PMOS loads side by side; Cint and C_S each one cmim plate with the top plate on SUM |
+| switch_pair | each cascode pair as dummy, output, dump, dummy at one pitch and in one orientation; each switch in line with its cascode and strapped to its source in Metal1, its gate leaving on the other side; the input inverter's PMOS in a VDDD well of its own |
+
+Each drawn cell has a configuration of its own (signoff/CELL.toml, kind analog, the three corners) with DRC, LVS, extraction and a row on that block alone. In signoff/ostium.toml the drawn cells are simulated from their extraction. Magic writes every finger as a device of its own, which turned the integrator's 14 devices into 121, so `make extract` merges parallel fingers back into the schematic's devices (ostium/merge.py) and keeps every wiring capacitance, and the converter's benches simulate that netlist.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the bench or run that covers each finding.
 - doc/review_runs.md: the runs for the review findings that CI does not make.
 - doc/failures.md: design failures met, with cause and fix.
+- doc/figures: pictures of the drawn cells, made by `make figures`.
 - signoff/pending: every row, part and fault not met or not built yet.
