@@ -84,8 +84,8 @@ No limit of the specification was eased.
    * - L3
      - Hysteresis spread: Delta mean - 3 sigma near 59 mV at ss_cold in a 30-sample run, against the 60 mV bound, and 12 of those 30 runs failed in the cmp bench.
      - blocks hysteresis under mismatch
-     - Comparator load area resized; cmp bench made to run every sample.
-     - own row hysteresis_spread (30 samples at every corner, mean +- 3 sigma in 60 to 150 mV)
+     - A larger hysteresis load and a cmp bench that runs every mismatch sample; not done yet.
+     - own row hysteresis_spread (30 samples at every corner, mean +- 3 sigma in 60 to 150 mV), open in signoff/pending
    * - L4
      - Reference gain: Iref's absolute value had a sigma of 0.88 % at tt over 30 samples, mostly from the single unit that set the PMOS reference leg, and the IP has no trim.
      - gain error up to 2 nA at 80 nA

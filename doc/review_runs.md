@@ -2,11 +2,34 @@
 
 These are the runs that cover the findings of the design review (doc/design_review.rst) outside CI's sign-off run. Every figure is from schematic netlists with estimated wire loads, and each names the command that made it.
 
-## Loop stability at the crossings (R2, R8)
+## Crossings
 
-The ota bench loads the integrator with the whole core: the switch_pair cascodes on SUM (D held high), the comparator on OUT, and riso with the 5 nF sensor on SUM.
+`make crossings` runs each block's shortest bench and the loop at 0 nA, without mismatch, at the crossings of the specification's ranges, from benches/crossings.toml: ss_cold (ss, -40 C, 3.0 V, VDDD 1.08 V, passives wcs), ff_low (ff, 85 C, 3.0 V, VDDD 1.08 V, passives bcs), ss_bcs (ss, -40 C, 3.0 V, VDDD 1.08 V, passives bcs) and ff_wcs (ff, 85 C, 3.6 V, VDDD 1.32 V, passives wcs). The runs below were `signoff sim benches/crossings.toml B --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0` for B in ota and iref, pulse, cmp, and conv with `--at iin=0`, the same commands that `make crossings` runs. They used the integrator, iref_n, iref_p and switch_pair from their extracted layouts, and bias, comparator and riso as schematics. The comparator's crossings must be run again once it is resized and drawn.
 
-| run | gain (dB) | mid-band loop gain (dB) | crossover (MHz) | phase margin (deg) |
+| bench, figure | ss_cold | ff_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| ota, gain (dB) | 88.8 | 86.9 | 88.8 | 89.1 |
+| ota, phase margin (deg) | 81.6 | 104.9 | 85.0 | 93.3 |
+| ota, mid-band loop gain (dB) | 16.8 | 6.3 | 12.3 | 10.7 |
+| ota, crossover (MHz) | 3.00 | 2.08 | 3.48 | 1.93 |
+| iref, I+ - I- (nA) | -0.010 | -0.016 | -0.010 | -0.015 |
+| iref, Iref against IBIAS/8 (%) | -0.05 | +0.03 | -0.05 | +0.08 |
+| pulse, worst charge error per pulse (fC) | 0.41 | 0.18 | 0.41 | 0.08 |
+| cmp, Delta (mV) | 88.8 | 113.3 | 88.6 | 114.0 |
+| cmp, decision delay at 20 mV overdrive (ns) | 323 | 296 | 311 | 313 |
+| conv at 0 nA, rebuilt current (nA) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| conv at 0 nA, charge balance (nA) | -0.021 | -0.019 | -0.029 | +0.002 |
+| conv at 0 nA, flip reruns | 3 | 10 | 6 | 6 |
+
+The conv runs each closed a 256-cycle window with no stray change of D left.
+
+No block stopped working or missed a row at a crossing, so no case was added as a row.
+
+## Loop stability at the corners (R2, R8)
+
+The ota bench loads the integrator with the whole core: the switch_pair cascodes on SUM (D held high), the comparator on OUT, and riso with the 5 nF sensor on SUM. The figures of the drawn core are in README.md and in the crossings table above. The rows below are the earlier runs on the schematic core with estimated wire loads, kept for comparison; the extracted integrator lost 1.7 to 2.1 deg of margin, mostly to about 20 fF of extracted wiring on each folding node.
+
+| run (schematic core) | gain (dB) | mid-band loop gain (dB) | crossover (MHz) | phase margin (deg) |
 |---|---|---|---|---|
 | `signoff sim signoff/ostium.toml ota --corner tt` | 89.0 | 11.5 | 2.44 | 91.7 |
 | `signoff sim signoff/ostium.toml ota --corner ss_cold` (ss, -40 C, 3.0 V) | 88.8 | 16.8 | 2.93 | 83.7 |
@@ -17,15 +40,11 @@ The mid-band loop gain at ff_hot, 6.3 dB, is gm*R_ISO = 2.1 with R_ISO at 65 kOh
 
 ## Steered charge per pulse (R1)
 
-`signoff sim signoff/ostium.toml pulse --corner C` holds SUM at VINT and steers pulses of 1, 2, 5 and 8 cycles. The worst net charge error per pulse against Iref times its length is 0.12 fC at tt, 0.33 fC at ss_cold and 0.11 fC at ff_hot (own row pulse_charge, limit 2 fC). At ff_hot with VDDA 3.0 V and VDDD 1.08 V (`--at vdd=3.0 --at vddd=1.08`) it is 0.05 fC.
-
-## Comparator at the crossings
-
-`signoff sim signoff/ostium.toml cmp --corner C` gives Delta = 102.5 mV at tt, 88.8 mV at ss_cold (ss, -40 C, 3.0 V) and 114.0 mV at ff_hot, with decision delays of 323, 323 and 301 ns for 20 mV of overdrive. At ff_hot with VDDA 3.0 V and VDDD 1.08 V (`--at vdd=3.0 --at vddd=1.08`) Delta is 113.3 mV and the delay 296 ns.
+`signoff sim signoff/ostium.toml pulse --corner C` holds SUM at VINT and steers pulses of 1, 2, 5 and 8 cycles. On the schematic switch_pair the worst net charge error per pulse against Iref times its length was 0.12 fC at tt, 0.33 fC at ss_cold and 0.11 fC at ff_hot, and 0.05 fC at ff_hot with VDDA 3.0 V and VDDD 1.08 V. On the drawn switch_pair the converter's configuration gives 0.18, 0.41 and 0.09 fC (own row pulse_charge, limit 2 fC), and the crossings are in the table above.
 
 ## Reference imbalance (R6)
 
-`signoff sim signoff/ostium.toml iref --corner C --samples 30` gives mean and 3 sigma of I+ - I- within +-1.03 nA at tt, +-1.10 nA at ss_cold and +-0.98 nA at ff_hot (limit +-3 nA). With 300 samples (`make iref300 CORNER=C`) the mean +- 3 sigma lies within -1.19 to +1.14 nA at tt (sigma 0.39 nA), -1.28 to +1.24 nA at ss_cold and -1.12 to +1.07 nA at ff_hot. Over the same 300 samples at tt, Iref's absolute value has a sigma of 0.81 %.
+`signoff sim signoff/ostium.toml iref --corner C --samples 30` gives mean and 3 sigma of I+ - I- within +-1.03 nA at tt, +-1.10 nA at ss_cold and +-0.98 nA at ff_hot (limit +-3 nA). With 300 samples (`make iref300 CORNER=C`) the mean +- 3 sigma lies within -1.19 to +1.14 nA at tt (sigma 0.39 nA), -1.28 to +1.24 nA at ss_cold and -1.12 to +1.07 nA at ff_hot. Over the same 300 samples at tt, Iref's absolute value had a sigma of 0.81 %. These runs were on the schematic mirrors before the bias change. On the drawn mirrors with the present bias, the 30-sample rows give -0.97 to +1.13 nA at tt, -1.06 to +1.24 nA at ss_cold and -0.90 to +1.05 nA at ff_hot (README.md); the 300-sample target was not run again.
 
 ## Starting point of SUM (R7)
 
