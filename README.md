@@ -47,7 +47,7 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-The figures below come from one `make test` in a clean clone, that is `signoff run` on every configuration in signoff/. In the converter's configuration the integrator, iref_n, iref_p and switch_pair are simulated from their extracted layouts (marked x), and bias, comparator, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V).
+The figures below come from `bash .ci/run` in a clean clone (two runs on the same circuit gave the same figures), that is `signoff run` on every configuration in signoff/. In the converter's configuration the integrator, iref_n, iref_p and switch_pair are simulated from their extracted layouts (marked x), and bias, comparator, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V).
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 63 minutes on 8 cores, most of it the whole conversion.
+A whole `bash .ci/run` took 68 minutes on 8 cores, most of it the whole conversion.
 
 `make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml).
 
