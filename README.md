@@ -67,7 +67,7 @@ The figures below come from `bash .ci/run` in a clean clone (two runs on the sam
 | INL on the model (stretch) | ≤ 0.2 nA | not built | | | | |
 | window counter bench, reset, route and slack | | not built | | | | |
 
-The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.51, 3.00 and 2.08 MHz). The comparator's decision delay for 20 mV of overdrive is 323, 323 and 301 ns, and it draws 0.59 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D after 1 to 12 flip reruns. The conv runs ran at 17.5 to 53.4 cycles a minute on one thread, and the whole conversion ran 2159 cycles at 42.8 cycles a minute, about 50 minutes, which is why signoff/ostium.toml sets patience = 3.
+The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.51, 3.00 and 2.08 MHz). The comparator's decision delay for 20 mV of overdrive is 323, 323 and 301 ns, and it draws 0.59 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D after 1 to 12 flip reruns. The conv runs ran at 17 to 53 cycles a minute on one thread (the two clean-clone runs differ in rate, not in figures), and the whole conversion ran 2159 cycles at 42.9 cycles a minute, about 50 minutes, which is why signoff/ostium.toml sets patience = 3.
 
 Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 
