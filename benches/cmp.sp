@@ -2,7 +2,7 @@ ostium comparator bench
 
 .param vdd=3.3 vddd=1.2
 .param vint=1.5
-.param inn_low=1.0 inn_high=2.0 inn_band=0.2
+.param inn_low=1.0 inn_high=2.0 band_near=0.04 band_far=0.18
 .param step_start=0 step_near_fall=0 step_beyond_fall=0 step_near_rise=0 step_beyond_rise=0
 
 .include ../blocks/comparator.spice
@@ -14,11 +14,9 @@ vddd vddd 0 {vddd}
 vddd_ff vddd_ff 0 {vddd}
 
 * BIAS SINK
-* A 1:1 NMOS mirror from a 0.25 uA reference stands for the bias block's output.
-vbias bias_supply 0 {vdd}
-iref bias_supply bias_ref 250n
-xmref bias_ref bias_ref 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xmsink icmp bias_ref 0 0 sg13_hv_nmos w=1u l=4u ng=1
+* The bias block's ICMP output is a cascoded sink, so the bench draws its 0.25 uA from an ideal source.
+* A plain bench mirror would add a mismatch draw of its own to the tail current.
+isink icmp 0 250n
 
 * INP AT VINT
 * The step source is zero during the triangle and carries the overdrive steps in the delay run.
@@ -28,29 +26,34 @@ vstep vstep vint_source pwl(0 {step_start} 2u {step_start} 4u {step_near_fall} 8
 rint vstep inp 1k
 
 * INN FROM THE INTEGRATOR
-* 30 kOhm and 2.5 pF stand for the integrator's closed-loop output impedance. The triangle runs at
-* 2 mV/us across U = +-0.2 V, where both trip points lie, and ten times faster outside it.
-vout out_source 0 pwl(0 {inn_low} 20u {inn_low} 50u {vint-inn_band} 250u {vint+inn_band} 280u {inn_high}
-+ 310u {vint+inn_band} 510u {vint-inn_band} 540u {inn_low}) ac 1
+* 30 kOhm and 2.5 pF stand for the integrator's closed-loop output impedance. Each ramp runs at 2 mV/us
+* where its trip point can lie, |U| from 40 to 180 mV, and at 10 mV/us elsewhere.
+vout out_source 0 pwl(0 {inn_low} 20u {inn_low} 74u {vint+band_near} 144u {vint+band_far} 176u {inn_high}
++ 230u {vint-band_near} 300u {vint-band_far} 332u {inn_low}) ac 1
 rout out_source inn 30k
 cout inn 0 2.5p
 
 xdut vdda vddd 0 inp inn icmp cmp comparator
 
 * DECISION FLIP-FLOP
-vclk clk_source 0 pulse(0 {vddd} 1u 5n 5n 1.995u 4u)
-rclk clk_source clk 1k
+* CLK is held low, so the flip-flop loads CMP through its open master latch and starts with D high.
+vclk clk 0 0
 xff q clk cmp vddd_ff vddd_ff 0 sg13g2_dfrbpq_1
+.ic v(xff.net6)=0 v(xff.net4)={vddd} v(xff.net5)={vddd} v(xff.net2)=0 v(xff.net1)=0
 
-* The decision flip-flop starts with D high, CLK low and Q high.
-.ic v(xff.net6)=0 v(xff.net4)=1.2 v(xff.net5)=1.2 v(xff.net2)=0 v(xff.net1)=0
+* STEP CONTROL
+* The latch regenerates within a few ns. With the default charge tolerance its nodes hold too little
+* charge to limit the step, and Newton then fails at the trip and never recovers on the kit's OSDI models
+* ("timestep too small"). A 0.1 fC charge tolerance, trtol 1 and a 100 ns ceiling on the triangle keep
+* every step short there.
+.option chgtol=1e-16 trtol=1
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(cmp) v(vddd) i(vdda) i(vddd) i(vout)
 
 * TRIANGLE ON INN
-tran 0.2u 560u
+tran 0.2u 332u 0 100n
 let half = 0.5*v(vddd)[0]
 let u = v(inp) - v(inn)
 let t_fall = -1
@@ -61,7 +64,7 @@ meas tran t_fall when v(cmp)=$&half fall=1
 meas tran t_rise when v(cmp)=$&half rise=1
 meas tran u_fall find u when v(cmp)=$&half fall=1
 meas tran u_rise find u when v(cmp)=$&half rise=1
-if t_fall gt 50u and t_fall lt 280u and t_rise gt 280u and t_rise lt 540u and u_rise gt u_fall
+if t_fall gt 20u and t_fall lt 176u and t_rise gt 176u and t_rise lt 332u and u_rise gt u_fall
   let delta_mv = 500*(u_rise - u_fall)
   let offset_mv = 500*(u_rise + u_fall)
   print delta_mv offset_mv
@@ -78,7 +81,8 @@ let near_rise = u_rise - 0.03
 let beyond_rise = u_rise + 0.02
 alterparam inn_low = 1.5
 alterparam inn_high = 1.5
-alterparam inn_band = 0
+alterparam band_near = 0
+alterparam band_far = 0
 alterparam step_start = 0.3
 alterparam step_near_fall = $&near_fall
 alterparam step_beyond_fall = $&beyond_fall

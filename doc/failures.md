@@ -14,6 +14,11 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Slow comparator bench.** A triangle over 2 ms let the clocked flip-flop set the time steps, at 2 minutes a corner. The triangle is now slow only across U = +-0.2 V.
 - **Control-language redirection.** `>` in an ngspice control expression is a redirection and wrote stray files. The decks use `gt` and `lt`.
 - **Vectors lost across reset.** The triangle figures are printed before `alterparam` and `reset`, which start a new plot.
+- **Mismatch runs of the cmp bench stopped.** With the hysteresis spread row at 30 samples a corner, 19 of 90 cmp runs stopped with "timestep too small", at a latch trip or at a clock edge of the flip-flop that loads CMP. The bench now holds CLK low, so the flip-flop loads CMP through its open master latch and never clocks, draws ICMP from a 250 nA bench sink instead of a bench mirror with a mismatch draw of its own, and runs the triangle with a 0.1 fC charge tolerance, trtol 1 and a 100 ns step ceiling. Runs of 93 to 101 samples then stopped none.
+- **Hysteresis spread at ss_cold.** Delta mean - 3 sigma was near 59 mV at ss_cold over 30 samples, against the 60 mV bound, from the Vt mismatch of the 0.3/2 um diodes and cross-coupled devices. The load devices are now 5 um long (diodes 0.3/5, cross-coupled 2 x 0.65/5 a side, a 4.3:1 ratio) and the input pair is 2 x 1.2/5 a side drawn A B B A, with a 0.3 uA tail. The schematic's Delta is 75.9 to 103.0 mV at ss_cold (mean and 3 sigma, 30 samples).
+- **Split cross-coupled devices lowered Delta.** Drawing each cross-coupled device as two halves either side of the diodes lowered Delta by some 10 mV against one device of the same total width, from the extra drain junction on LEFT and RIGHT. The ratio was raised from 3:1 to 4.3:1.
+- **Slow drawn comparator.** The first layout ran the LEFT and RIGHT tracks side by side over the whole load row, about 60 fF on each latch node, and the extracted decision delay was above 0.6 us. The tracks now lie at least 1.5 um apart and end at their last via, and the extracted delay is 356 to 387 ns.
+- **Buried-layer strips at the taps.** An ntap1 carries its own nBuLay, and where a wide n-well also generates the buried layer, the two left strips narrower than 1 um beside the taps. Each PMOS row's well now reaches 1.8 um past every ntap, so the generated layer swallows the tap's own, and the ntaps stay 1.4 um clear of P+ active.
 
 ## Reference sources and steering
 
@@ -43,3 +48,12 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their Vt and beta mismatch by the square root of m), the counter's input is one kit inverter instead of a flip-flop, and the equilibrium copy of the integrator is present only in the first piece. With gear, reltol 1e-4, a 0.1 fC charge tolerance and a 40 ns step ceiling the loop runs at about 25 cycles a minute, so the whole 2048-cycle conversion does not fit signoff's 30-minute run limit. Writing the unit arrays with m raised the random spread of Iref's absolute value (sigma 0.9 % at tt over 30 samples against 0.6 % with separate units), which no row holds yet (`signoff sim signoff/ostium.toml iref --corner tt --samples 30`, before and after the change).
 - **Latch flips at the tight tolerances.** The decision timing check added to every loop run found D changing away from a rising CLK edge even with gear, reltol 1e-4, chgtol 0.1 fC and a 40 ns ceiling: twice in 400 cycles at -80 nA and at +80 nA (tt, conv runs of the landed schematic). At 121.37 us of the +80 nA run, 370 ns after a rising edge with CMP low throughout, the master latch node of the kit flip-flop went from 1.2 V to 0 V within one 3.8 ns step, taken after the simulator had cut its 40 ns step, and Q followed. We take it for the rejected-step fault above settling the latch in its other state, since the same stretch run again with tighter steps keeps the latch. The landed runs had such flips unseen, and the loop followed the wrong decision, so their windows stayed plausible. A stretch with a flip is now run again from the last point clear of an edge before it, with the next tighter attempt, and the run fails if D still changes away from a rising edge.
 - **Looser tolerances flip more often.** With chgtol 1 fC and a 200 ns ceiling, the conv runs at tt showed 7, 13 and 8 flips in 360 to 380 cycles at -80, 0 and +80 nA. Slower clock edges (20 ns instead of 5 ns) took more Newton iterations and stopped within 10 cycles. Neither is used.
+
+## Window counter and flow
+
+- **Over-range one cycle early after reset.** The first falling edge after reset only loads the capture register, but the window logic counted that cycle with the register's reset value, so a rising edge of D after 4094 low cycles from reset was reported as over-range instead of opening a window (logic bench case edge_before_limit). A `sampled` register, clear at reset and set on the first falling edge, now holds the window logic until D has really been captured.
+- **Testbench constructs.** Icarus 13 rejects `inside` and Icarus 12 rejects `break`, and CI may install either. The testbench uses neither.
+- **Clock root fanout 16.** With CTS_BUF_DISTANCE 100 on a core about 100 um across, the clock tree had no buffers between the root and its 16 leaf buffers, against Liberty's fanout limit of 8. At 50 the root drives 4.
+- **Density markers at block level.** The kit deck's density rules (Activ, GatPoly, Metal1 to Metal5 coverage) gave 12 markers on the 132 um block, since they hold for a whole chip after fill. The block's DRC runs with the density rules off, and run.sh says why.
+- **Unclocked reset port.** `set_max_delay` alone left RSTN unclocked, and check_setup warned. RSTN now also has an input delay of 0.
+- **Stock DRC target rebuilt the block.** The flow's `make drc` after `make finish` ran the whole flow again from synthesis, because the GDS target depends on an always out-of-date step. run.sh calls KLayout on 6_final.gds directly.

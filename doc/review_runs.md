@@ -1,29 +1,29 @@
 # Review runs
 
-These are the runs that cover the findings of the design review (doc/design_review.rst) outside CI's sign-off run. Every figure is from schematic netlists with estimated wire loads, and each names the command that made it.
+These are the runs that cover the findings of the design review (doc/design_review.rst) outside CI's sign-off run. Each names the command that made it and says which blocks were simulated from their extracted layouts.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench and the loop at 0 nA, without mismatch, at the crossings of the specification's ranges, from benches/crossings.toml: ss_cold (ss, -40 C, 3.0 V, VDDD 1.08 V, passives wcs), ff_low (ff, 85 C, 3.0 V, VDDD 1.08 V, passives bcs), ss_bcs (ss, -40 C, 3.0 V, VDDD 1.08 V, passives bcs) and ff_wcs (ff, 85 C, 3.6 V, VDDD 1.32 V, passives wcs). The runs below were `signoff sim benches/crossings.toml B --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0` for B in ota and iref, pulse, cmp, and conv with `--at iin=0`, the same commands that `make crossings` runs. They used the integrator, iref_n, iref_p and switch_pair from their extracted layouts, and bias, comparator and riso as schematics. The comparator's crossings must be run again once it is resized and drawn.
+`make crossings` runs each block's shortest bench and the loop at 0 nA, without mismatch, at the crossings of the specification's ranges, from benches/crossings.toml: ss_cold (ss, -40 C, 3.0 V, VDDD 1.08 V, passives wcs), ff_low (ff, 85 C, 3.0 V, VDDD 1.08 V, passives bcs), ss_bcs (ss, -40 C, 3.0 V, VDDD 1.08 V, passives bcs) and ff_wcs (ff, 85 C, 3.6 V, VDDD 1.32 V, passives wcs). The runs below were `signoff sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0` and `signoff sim benches/crossings.toml conv --corner ss_cold,ff_low,ss_bcs,ff_wcs --at iin=0`, the same commands that `make crossings` runs. They used the integrator, iref_n, iref_p, switch_pair and comparator from their extracted layouts, and bias and riso as schematics.
 
 | bench, figure | ss_cold | ff_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | ota, gain (dB) | 88.8 | 86.9 | 88.8 | 89.1 |
-| ota, phase margin (deg) | 81.6 | 104.9 | 85.0 | 93.3 |
-| ota, mid-band loop gain (dB) | 16.8 | 6.3 | 12.3 | 10.7 |
-| ota, crossover (MHz) | 3.00 | 2.08 | 3.48 | 1.93 |
+| ota, phase margin (deg) | 81.7 | 105.0 | 85.1 | 93.4 |
+| ota, mid-band loop gain (dB) | 16.7 | 6.2 | 12.3 | 10.7 |
+| ota, crossover (MHz) | 2.98 | 2.06 | 3.46 | 1.92 |
 | iref, I+ - I- (nA) | -0.010 | -0.016 | -0.010 | -0.015 |
 | iref, Iref against IBIAS/8 (%) | -0.05 | +0.03 | -0.05 | +0.08 |
 | pulse, worst charge error per pulse (fC) | 0.41 | 0.18 | 0.41 | 0.08 |
-| cmp, Delta (mV) | 88.8 | 113.3 | 88.6 | 114.0 |
-| cmp, decision delay at 20 mV overdrive (ns) | 323 | 296 | 311 | 313 |
+| cmp, Delta (mV) | 91.1 | 122.7 | 91.1 | 122.7 |
+| cmp, decision delay at 20 mV overdrive (ns) | 387 | 366 | 387 | 372 |
 | conv at 0 nA, rebuilt current (nA) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-| conv at 0 nA, charge balance (nA) | -0.021 | -0.019 | -0.029 | +0.002 |
-| conv at 0 nA, flip reruns | 3 | 10 | 6 | 6 |
+| conv at 0 nA, charge balance (nA) | -0.020 | -0.018 | -0.029 | +0.002 |
+| conv at 0 nA, flip reruns | 0 | 0 | 0 | 0 |
 
-The conv runs each closed a 256-cycle window with no stray change of D left.
+The conv runs each closed a 256-cycle window with no stray change of D left, at 33 to 46 cycles a minute.
 
-No block stopped working or missed a row at a crossing, so no case was added as a row.
+No block stopped working or missed a row at a crossing, so no case was added as a row. The same crossings with the earlier, schematic comparator (Delta 88.6 to 114.0 mV, delay 296 to 323 ns) gave the same rebuilt currents.
 
 ## Loop stability at the corners (R2, R8)
 
