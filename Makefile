@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all gmid layout extract figures unit signoff test conv leadin iref300 crossings bench clean
+.PHONY: all gmid layout extract figures plots unit signoff test conv flow leadin iref300 crossings bench clean
 
 KLAYOUT ?= klayout
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
@@ -69,6 +69,10 @@ test: unit signoff
 # MAIN JOB
 conv: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml conv --corner $(CORNER) --out build/sim/conv
+
+# WINDOW COUNTER TO A ROUTED BLOCK
+flow:
+	$(PYTHON) -m ostium.flow
 
 # REVIEW RUNS
 leadin: gmid layout extract

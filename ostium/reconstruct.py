@@ -24,6 +24,12 @@ class Window:
         return iref * self.sum_d / self.cycles
 
 
+@dataclass
+class OverRange:
+    cycle: int
+    high: bool
+
+
 def spice_number(text):
     text = text.strip().lower()
     for suffix in ("f", "p", "n", "u", "m", ""):
@@ -83,6 +89,28 @@ def window(bits, lead_in, cycles):
         raise RecordError(f"the record ends before a window of {cycles} cycles from cycle {start} closes")
     length = closing[0] - start
     return Window(start, length, sum(2 * bit - 1 for bit in bits[start:closing[0]]))
+
+
+def reports(bits, cycles=2048, limit=4095):
+    """What the window counter reports for a run of D from reset: back-to-back windows, each opened
+    by a rising edge and closed by the first rising edge at least `cycles` cycles later, and an
+    over-range with D's level once `limit` cycles pass without a closing edge. D before the first
+    cycle counts as high, so a run that starts high opens no window on its first cycle."""
+    found, previous, open_, start, count, sum_d = [], 1, False, 0, 0, 0
+    for cycle, bit in enumerate(bits):
+        rising = bit and not previous
+        if rising and open_ and count >= cycles:
+            found.append(Window(start, count, sum_d))
+        if rising and (not open_ or count >= cycles):
+            open_, start, count, sum_d = True, cycle, 0, 0
+        if open_:
+            sum_d += 2 * bit - 1
+        count += 1
+        if count == limit:
+            found.append(OverRange(cycle, bool(bit)))
+            open_, count, sum_d = False, 0, 0
+        previous = bit
+    return found
 
 
 def main(argv=None):

@@ -100,3 +100,31 @@ def test_spice_numbers():
     assert reconstruct.spice_number("-80n") == pytest.approx(-80e-9)
     assert reconstruct.spice_number("0") == 0.0
     assert reconstruct.spice_number("50n") == pytest.approx(50e-9)
+
+
+# COUNTER REPORTS
+def test_reports_agree_with_window():
+    bits = [int(bit) for bit in "11110" * 1000]
+    first = reconstruct.reports(bits)[0]
+    found = reconstruct.window(bits, 1, 2048)
+    assert (first.start, first.cycles, first.sum_d) == (found.start, found.cycles, found.sum_d)
+
+
+def test_reports_back_to_back():
+    found = reconstruct.reports([int(bit) for bit in "00001" * 2000])
+    assert len(found) >= 3
+    for earlier, later in zip(found, found[1:]):
+        assert later.start == earlier.start + earlier.cycles
+        assert later.current() == pytest.approx(-75e-9)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_held_level_is_over_range(level):
+    found = reconstruct.reports([level] * 5000)
+    assert found == [reconstruct.OverRange(4094, bool(level))]
+
+
+def test_no_closing_edge_is_over_range():
+    bits = [0, 1] + [1] * 5000
+    found = reconstruct.reports(bits)
+    assert found == [reconstruct.OverRange(4095, True)]
