@@ -42,6 +42,15 @@ figures: layout
 		PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -rd gds=build/layout/$$cell.gds -rd png=doc/figures/$$cell.png -r doc/cell_png.py || exit 1; \
 	done
 
+# DATASHEET PLOTS
+# The model's parameters at tt, one noise run and 80 cycles of the loop with its traces kept.
+plots: gmid layout extract
+	$(SIGNOFF) sim signoff/ostium.toml model --corner tt --samples 0 --out build/sim/plots_model
+	$(SIGNOFF) sim signoff/ostium.toml noise --corner tt --samples 0 --out build/sim/plots_noise
+	OSTIUM_KEEP_TRACES=1 $(SIGNOFF) sim signoff/ostium.toml power --corner tt --out build/sim/plots_loop
+	PYTHONPATH=. $(PYTHON) doc/plots.py --model-log build/sim/plots_model/spec/model/tt/command.log \
+		--traces build/sim/plots_loop/spec/power/tt --noise build/sim/plots_noise/spec/noise/tt | tee build/sim/plots.txt
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -34,13 +34,13 @@ No limit of the specification was eased.
    * - R4
      - Below -125 nA D stays low, no window opens and the 4095-cycle close never runs.
      - out of range, no flag
-     - The counter counts cycles since the last rising edge and flags over-range with D's level.
-     - not yet built (window counter RTL and its bench)
+     - The counter counts cycles since its window opened, or since reset or the last over-range when none is open, and reports over-range with D's level after 4095 cycles without a closing edge.
+     - bench logic (cases with D held low and held high for 5000 cycles, edges one cycle before and after the count runs out, model inputs of -140 and +131 nA), row logic_bench; bench model (inputs beyond +-125 nA give over-range with D's sign and no window)
    * - R5
      - A reset decision flip-flop saturates the integrator and drags the electrode for about 46 ms.
      - breaks electrode hold
-     - The decision flip-flop has RESET_B tied to VDDD; RSTN clears the counter only.
-     - blocks/ostium.spice; the RSTN conv case and the logic bench are not yet built (counter RTL)
+     - The decision flip-flop has RESET_B tied to VDDD; RSTN clears the counter only, and its stored previous D resets high.
+     - bench logic, reset case: the model's D at 23.7 nA with RSTN low for 250 cycles (1 ms) in mid-conversion, windows after the release against the reference, no window on the first edge after reset, row logic_reset counts unknown outputs. RSTN is no port of the analog netlist (blocks/ostium.spice), so no transistor run with RSTN was made: the loop is the conv bench's loop whatever RSTN does.
    * - R6
      - Imbalance budget missed the kit's sigma(beta) and absolute sigma(W) terms and the rise of gm/ID at -40 C.
      - blocks iref_imbalance
@@ -70,7 +70,7 @@ No limit of the specification was eased.
      - Hold path from the decision flip-flop to the window counter: D launched 0.2 ns after CLK and a counter clock tree of 0.3 ns lets the stored previous D take the new value on the same edge, so rising edges are missed. Icarus has no such skew and the flow sees D only as an input port.
      - windows fail to open or close
      - The counter must capture D on the falling CLK edge before any other use, or constrain D's minimum input delay with the real clock latency.
-     - not yet built (window counter RTL and flow); listed in signoff/pending
+     - rtl/window_counter.sv captures D on the falling edge; bench logic launches D 1 ns after each rising edge; flow/constraint.sdc gives D the fast Liberty's clock-to-Q of sg13g2_dfrbpq_1 as its minimum input delay and 100 ns as its maximum, row hold_slack
    * - L1
      - The loop transient ran at 20 to 33 cycles a minute, so the whole 2048-cycle conversion needed about 75 minutes of one thread against signoff's 30-minute run limit, and CI took 46 minutes without it.
      - blocks conversion_full

@@ -22,7 +22,7 @@ POWER_WINDOW = (16, 80)
 DECISION_DELAY = 100e-9
 CINT = 2.5e-12
 CSENSOR = 5e-9
-TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)")
+TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)")
 
 # ngspice 45 evaluates OSDI devices at the last Newton iterate even after it rejects a time step,
 # so one diverged iteration at a latch edge leaves NaN in every retry and the run stops with
@@ -289,7 +289,7 @@ def main(argv=None):
         return 1
     minutes = (time.monotonic() - started) / 60
     done = int(times[-1] / CLOCK_PERIOD + 1e-9)
-    d, supply, vint, out, we = (traces[:, column] for column in range(len(TRACES)))
+    d, supply, vint, out, we, _ = (traces[:, column] for column in range(len(TRACES)))
     stray = stray_changes(times, d, vddd)
     levels = cycle_values(times, d, done)
     (folder / "d_record.txt").write_text("time v(d)\n" + "".join(

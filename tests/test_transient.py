@@ -153,8 +153,8 @@ class FakeNgspice:
         d = numpy.where(flipping & (absolute > self.flip), 1.2, 0.0)
         self.flips -= flipping
         rows = numpy.column_stack([times, d, numpy.full_like(times, -5e-6), numpy.full_like(times, 1.5),
-                                   numpy.full_like(times, 1.4), numpy.full_like(times, 1.5)])
-        raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)"], rows.tolist())
+                                   numpy.full_like(times, 1.4), numpy.full_like(times, 1.5), numpy.full_like(times, 1.5)])
+        raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)"], rows.tolist())
         self.calls.append((self.start, float(duration), options))
         return subprocess.CompletedProcess(command, 0)
 

@@ -1,0 +1,63 @@
+import numpy
+import pytest
+
+from ostium import agreement, model, reconstruct, transient
+from ostium.reconstruct import RecordError
+
+
+def pattern(text, repeats):
+    return [int(bit) for bit in text * repeats]
+
+
+# WINDOW PAIR
+def test_known_pair():
+    transistor = [0] * 64 + pattern("11110", 60)
+    found = [0] + pattern("1110", 100)
+    opened, closed, difference = agreement.compare(transistor, found)
+    assert (opened.start, opened.cycles, opened.current()) == (64, 260, pytest.approx(75e-9))
+    assert (closed.start, closed.cycles, closed.current()) == (1, 256, pytest.approx(62.5e-9))
+    assert difference == pytest.approx(12.5e-9)
+
+
+def test_equal_windows_agree():
+    transistor = [1] * 70 + pattern("1100", 80)
+    assert agreement.compare(transistor, [0] + pattern("1100", 80))[2] == pytest.approx(0, abs=1e-15)
+
+
+def test_missing_transistor_window_fails():
+    with pytest.raises(RecordError):
+        agreement.compare([1] * 400, [0] + pattern("1110", 100))
+
+
+def test_unclosed_model_window_fails():
+    with pytest.raises(RecordError):
+        agreement.compare([0] * 64 + pattern("11110", 60), [0] + [1] * 300)
+
+
+def test_same_decisions_up_to_the_first_difference():
+    transistor = [0, 0, 0, 1, 1, 0, 1, 1, 0]
+    assert agreement.same_decisions(transistor, 3, [0, 1, 1, 0, 1, 0, 0]) == 4
+    assert agreement.same_decisions(transistor, 3, [0] + transistor[3:]) == 6
+
+
+# OPENING STATE
+def test_state_at_the_comparator_instant():
+    times = numpy.linspace(0, 40e-6, 4001)
+    traces = numpy.zeros((times.size, len(transient.TRACES)))
+    column = transient.TRACES.index
+    traces[:, column("v(vint)")] = 1.5
+    traces[:, column("v(xdut.out)")] = 1.5 + 1e3 * times
+    traces[:, column("v(we)")] = 1.5 - 1e2 * times
+    bits = [1, 1, 0, 0, 1, 1]
+    state = agreement.opening_state(times, traces, bits, 4, 300e-9)
+    instant = 3 * 4e-6 + 1e-6 - 300e-9
+    assert state.u == pytest.approx(1e3 * instant)
+    assert state.electrode == pytest.approx(-1e2 * instant)
+    assert state.d == 0
+
+
+def test_model_record_leads_with_the_previous_decision():
+    state = model.State(u=-0.15, electrode=0.0, d=0)
+    bits = agreement.model_bits(model.Parameters.ideal(), 0.0, state)
+    assert bits[:2] == [0, 1] and len(bits) == 1 + 2 * agreement.WINDOW
+    assert reconstruct.window(bits, 0, agreement.WINDOW).start == 1
