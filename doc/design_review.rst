@@ -65,7 +65,7 @@ No limit of the specification was eased.
      - INL stretch misses on the plan's own numbers (0.26 nA against 0.2 nA).
      - stretch only
      - None to the limit; INL is taken from the mean of 16 conversions at each input.
-     - not yet built (model)
+     - bench model, row inl (stretch) at every corner, 101 inputs over +-100 nA. The model holds no charge error per steered pulse, so the bow that this finding names is estimated in doc/datasheet.md, not simulated.
    * - H1
      - Hold path from the decision flip-flop to the window counter: D launched 0.2 ns after CLK and a counter clock tree of 0.3 ns lets the stored previous D take the new value on the same edge, so rising edges are missed. Icarus has no such skew and the flow sees D only as an input port.
      - windows fail to open or close
@@ -84,8 +84,8 @@ No limit of the specification was eased.
    * - L3
      - Hysteresis spread: Delta mean - 3 sigma near 59 mV at ss_cold in a 30-sample run, against the 60 mV bound, and 12 of those 30 runs failed in the cmp bench.
      - blocks hysteresis under mismatch
-     - A larger hysteresis load and a cmp bench that runs every mismatch sample; not done yet.
-     - own row hysteresis_spread (30 samples at every corner, mean +- 3 sigma in 60 to 150 mV), open in signoff/pending
+     - Load devices 5 um long (diodes 0.3/5, cross-coupled 2 x 0.65/5 a side), input pair 2 x 1.2/5 a side drawn A B B A; the cmp bench holds CLK low, draws ICMP from a bench sink and runs the triangle at a 0.1 fC charge tolerance, so every sample runs.
+     - own row hysteresis_spread (30 samples at every corner, mean +- 3 sigma in 60 to 150 mV) on the extracted comparator
    * - L4
      - Reference gain: Iref's absolute value had a sigma of 0.88 % at tt over 30 samples, mostly from the single unit that set the PMOS reference leg, and the IP has no trim.
      - gain error up to 2 nA at 80 nA

@@ -95,7 +95,7 @@ def spectrum(folder, out):
         axes.loglog(frequency, density * 1e15, label=f"D = {level}")
     axes.axvline(1 / (2 * model.CONVERSION * model.CLOCK_PERIOD), color="grey", linestyle=":", label="61 Hz")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input current noise (fA/sqrt(Hz))")
+    axes.set_ylabel("noise current into Cint (fA/sqrt(Hz))")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     figure.tight_layout()

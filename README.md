@@ -26,9 +26,10 @@ A conversion opens on a rising edge of D, runs at least N cycles and closes befo
 | iref_n | blocks/iref_n.spice | layout/iref_n.py | NMOS diode, sink and second output, each eight series segments of 1.2/28 µm |
 | iref_p | blocks/iref_p.spice | layout/iref_p.py | PMOS diode and source, each eight series segments of 2.5/14 µm |
 | switch_pair | blocks/switch_pair.spice | layout/switch_pair.py | output and dump cascodes for each source, switches at their sources, level shifter 1.2 V to VDDA, drivers |
-| comparator | blocks/comparator.spice | no | PMOS pair with a 3:1 cross-coupled load, current-starved gain stage and inverter, last inverter on VDDD |
+| comparator | blocks/comparator.spice | layout/comparator.py | PMOS pair with a 4.3:1 cross-coupled load (0.3 µA tail), current-starved gain stage and inverter, last inverter on VDDD |
 | riso | blocks/riso.spice | no | four rhigh bars, 100 kΩ typical |
 | ostium | blocks/ostium.spice | no | top level and wire loads between the blocks; the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD |
+| window counter | rtl/window_counter.sv | flow/run.sh | SystemVerilog, D sampled on the falling CLK edge, windows of at least 2048 cycles, over-range after 4095 |
 
 Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` writes into build/gmid (ostium/gmid.py).
 
@@ -47,27 +48,32 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone (two runs on the same circuit gave the same figures), that is `signoff run` on every configuration in signoff/. In the converter's configuration the integrator, iref_n, iref_p and switch_pair are simulated from their extracted layouts (marked x), and bias, comparator, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V).
+The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, that is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 0.08 / 0.00 / 0.11 | 0.08 / 0.00 / 0.02 | 0.08 / 0.00 / 0.11 | x+s | conv |
-| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | 0.05 | | | x+s | conv_full |
+| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 0.08 / 0.00 / 0.11 | 0.08 / 0.00 / 0.77 | 0.08 / 0.00 / 0.11 | x+s | conv |
+| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | 0.01 | | | x+s | conv_full |
 | OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | x | ota |
-| loop phase margin | ≥ 60 deg | 89.7 | 81.6 | 104.8 | x+s | ota |
-| hysteresis Δ | 60 to 150 mV | 102.5 | 88.8 | 114.0 | s | cmp |
+| loop phase margin | ≥ 60 deg | 89.8 | 81.7 | 105.0 | x+s | ota |
+| hysteresis Δ | 60 to 150 mV | 109.4 | 91.1 | 122.7 | x | cmp |
 | I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -0.97 to +1.13 | -1.06 to +1.24 | -0.90 to +1.05 | x+s | iref |
 | input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 8.3 | | | x+s | noise |
-| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 21.9 | | | x+s | power |
+| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 22.3 | | | x+s | power |
+| model against transistors at -80 / 0 / +80 nA | ≤ 2 nA | 0.00 / 0.00 / 0.00 | | | m, x+s | agreement |
+| INL on the model, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0065 | 0.0065 | 0.0065 | m | model |
+| window counter bench, failures | 0 | 0 | | | RTL | logic |
+| unknown outputs after reset | 0 | 0 | | | RTL | logic |
+| route and DRC violations | 0 | 0 | | | routed block | flow |
+| setup / hold slack, worst of slow and fast with 5 % derate | ≥ 0 ns | 1900.04 / 0.11 | | | routed block | flow |
 | steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.18 | 0.41 | 0.09 | x+s | pulse |
 | Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.06 to +1.20 | -1.20 to +1.18 | -0.96 to +1.20 | x+s | iref |
 | SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.8 to +6.4 | -6.1 to +5.9 | -7.4 to +7.1 | x | ota |
-| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | not met, see signoff/pending | | | s | cmp |
-| model against transistors | ≤ 2 nA | not built | | | | |
-| INL on the model (stretch) | ≤ 0.2 nA | not built | | | | |
-| window counter bench, reset, route and slack | | not built | | | | |
+| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.7 to 120.1 | 80.4 to 101.7 | 112.0 to 133.5 | x | cmp |
+| conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.48 to +0.56 | | | m, x+s | spread |
+| conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.20 to +1.06 | | | m, x+s | spread |
 
-The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.51, 3.00 and 2.08 MHz). The comparator's decision delay for 20 mV of overdrive is 323, 323 and 301 ns, and it draws 0.59 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D after 1 to 12 flip reruns. The conv runs ran at 17 to 53 cycles a minute on one thread (the two clean-clone runs differ in rate, not in figures), and the whole conversion ran 2159 cycles at 42.9 cycles a minute, about 50 minutes, which is why signoff/ostium.toml sets patience = 3.
+The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.09 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.50, 2.98 and 2.07 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The loop runs went at 38 to 58 cycles a minute on one thread, and the whole conversion ran 2127 cycles at 48.6 cycles a minute, about 44 minutes, which is why signoff/ostium.toml sets patience = 3. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
 
 Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 
@@ -77,10 +83,11 @@ Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 | iref_n | 1817 | sink and second output against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.90 to +0.77 | -0.97 to +0.84 | -0.84 to +0.73 |
 | iref_p | 1257 | source against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.52 to +0.54 | -0.58 to +0.60 | -0.48 to +0.49 |
 | switch_pair | 1181 | steered charge error per pulse, ≤ 2 fC | 0.21 | 0.43 | 0.12 |
+| comparator | 2390 | hysteresis Δ, 60 to 150 mV | 109.4 | 91.1 | 122.7 |
 
 ## Use
 
-ostium needs `signoff`, the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the OSDI models of the kit at $PDK_ROOT/ihp-sg13g2, GNU make and Python 3 with NumPy and pytest.
+ostium needs `signoff`, the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the OSDI models of the kit at $PDK_ROOT/ihp-sg13g2, KLayout, Magic and Netgen, Icarus Verilog, the OpenROAD flow scripts at $FLOW_HOME with Yosys and OpenROAD, GNU make and Python 3 with NumPy and pytest. `make plots` also needs Matplotlib.
 
 The main job runs the whole converter at typical on -80, 0 and +80 nA and prints the rebuilt currents:
 
@@ -90,9 +97,17 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 68 minutes on 8 cores, most of it the whole conversion.
+A whole `bash .ci/run` took 53 minutes on 8 cores, most of it the whole conversion.
 
-`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml).
+The datasheet is doc/datasheet.md.
+
+`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml). `make flow` takes the window counter through the OpenROAD flow and prints its violations and slack, and `make plots` runs the benches behind the datasheet's plots.
+
+## Model and logic
+
+The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and delay, I+ and I− as separate currents, and a seeded input noise sized from the noise bench. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist, then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents. The `spread` bench gives the conversion's offset and gain error under mismatch.
+
+The `logic` bench drives the window counter in Icarus with the model's D records for constant inputs, over-range cases and a reset in mid-conversion, and compares every report with the window rules of ostium/reconstruct.py, which the model and the reconstruction share. It also counts unknown outputs after reset. The `flow` bench runs flow/run.sh, which takes the counter through the stock OpenROAD flow with its slow and fast corners and checks the result's DRC and timing at each corner with a 5 % derate.
 
 ## Simulation
 
@@ -112,13 +127,15 @@ Each drawn cell has one KLayout script in layout/ that places the kit's PCells (
 | iref_p | the 16 segments of diode and source ordered DSSD four times, with dummy rows at the ends |
 | integrator | input pair as dummy, ABBA three times, dummy, in its own n-well on TAIL; folding sinks, cascodes and PMOS loads side by side; Cint and C_S each one cmim plate with the top plate on SUM |
 | switch_pair | each cascode pair as dummy, output, dump, dummy at one pitch and in one orientation; each switch in line with its cascode and strapped to its source in Metal1, its gate leaving on the other side; the input inverter's PMOS in a VDDD well of its own |
+| comparator | input pair as dummy, A B B A, dummy; the hysteresis load in one row as dummy, cR cL dL dR cL cR, dummy, so each device kind shares its centroid; LEFT and RIGHT tracks at least 1.5 µm apart |
 
 Each drawn cell has a configuration of its own (signoff/CELL.toml, kind analog, the three corners) with DRC, LVS, extraction and a row on that block alone. In signoff/ostium.toml the drawn cells are simulated from their extraction. Magic writes every finger as a device of its own, which turned the integrator's 14 devices into 121, so `make extract` merges parallel fingers back into the schematic's devices (ostium/merge.py) and keeps every wiring capacitance, and the converter's benches simulate that netlist.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its plots (`make plots`, doc/plots.py).
 - doc/design_review.rst: the review of the plan, with the bench or run that covers each finding.
 - doc/review_runs.md: the runs for the review findings that CI does not make.
 - doc/failures.md: design failures met, with cause and fix.
-- doc/figures: pictures of the drawn cells, made by `make figures`.
+- doc/figures: pictures of the drawn cells, made by `make figures`, and the datasheet's plots, made by `make plots`.
 - signoff/pending: every row, part and fault not met or not built yet.

@@ -84,3 +84,33 @@ The whole conversion at the chosen set (`signoff sim signoff/ostium.toml conv_fu
 ## Junction areas
 
 The blocks leave as, ad, ps and pd at zero, and the kit's sg13_hv_nmos and sg13_hv_pmos subcircuits then compute them. An operating point of one iref_n segment (sg13_hv_nmos, W 1.2 µm, L 28 µm) with `show n.xm.nsg13_hv_nmos : as ad ps pd` gives as = ad = 0.408 µm² and ps = pd = 3.08 µm, so the simulated junctions are not zero.
+
+## Model (R10) and drawn comparator
+
+`signoff sim signoff/ostium.toml model --corner tt,ss_cold,ff_hot --samples 0`, with all five drawn blocks extracted, measured these parameters and printed the INL from the mean of 16 conversions at each of 101 inputs over ±100 nA. Every over-range case (±130, ±150 and ±200 nA) reported over-range with the input's sign and no window.
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I+ / I- (nA) | 125.03 / 125.05 | 124.93 / 124.94 | 125.09 / 125.11 |
+| Delta (mV) | 109.4 | 91.1 | 122.7 |
+| comparator offset (mV) | -0.09 | -0.08 | -0.10 |
+| comparator delay (ns) | 384 | 387 | 371 |
+| OTA gain (dB) / gm (µS) | 89.0 / 39.5 | 88.8 / 50.0 | 89.1 / 33.1 |
+| R_ISO (kΩ) | 99.98 | 145.2 | 65.65 |
+| Cint / C at SUM (pF) | 2.503 / 2.110 | 2.752 / 2.310 | 2.254 / 1.912 |
+| white noise density (pA/√Hz) | 1.06 | 0.93 | 1.17 |
+| INL (nA) | 0.0065 | 0.0065 | 0.0065 |
+| gain error (%) / offset (nA) | -0.032 / -0.007 | +0.055 / -0.005 | -0.077 / -0.008 |
+
+The INL is far inside the 0.2 nA stretch limit because the model is linear apart from its window quantisation and noise. It holds no charge error per steered pulse, which review R10 names as the bow of the transfer curve, so that term is an estimate in doc/datasheet.md.
+
+`signoff sim signoff/ostium.toml spread --corner tt --samples 30 -j 4` gave an offset of -0.48 to +0.56 nA and a gain error of -1.20 to +1.06 % (mean ± 3 sigma), both met against the own rows conversion_offset (±1.5 nA) and conversion_gain (±2 %).
+
+`make plots` (doc/plots.py, model parameters at tt) counts the changes of D in one 2048-cycle window, against a plain first-order loop with the same parameters and no hysteresis:
+
+| input (nA) | -80 | -40 | 0 | +40 | +80 |
+|---|---|---|---|---|---|
+| hysteretic loop | 383 | 697 | 795 | 697 | 379 |
+| plain first-order loop | 737 | 1393 | 1935 | 1393 | 737 |
+
+`signoff sim signoff/ostium.toml conv --corner tt -j 3` on the core with the drawn comparator rebuilt -80.0781, 0.0000 and 79.8872 nA, the same as with its schematic, with no flip rerun and 42 to 56 cycles a minute.

@@ -1,0 +1,134 @@
+# ostium datasheet
+
+ostium is one channel of a current-input, first-order sigma-delta converter with a hysteretic comparator, for amperometric gas sensors on IHP SG13G2. It converts ±100 nA to 10 bits in 8.2 ms (2048 cycles at 250 kHz) and holds the working electrode at a set potential throughout, so the sensor never sees a switched node. The channel contains the analog loop and a SystemVerilog window counter. Offsets and gain are untrimmed.
+
+The sensor current flows through a 100 kΩ rhigh resistor (R_ISO) into the summing node SUM of an integrator, which holds SUM at VINT. Each cycle, one of two 125 nA reference sources (Iref) removes charge from the 2.5 pF integrating capacitor, a 200 mV step. The comparator decides D(n) = sign(U(n−1) + D(n−1)·Δ) with Δ about 100 mV, so the sources switch only when the integrator output U leaves its band. The hysteretic decision follows "A Multi-channel Femtoampere-sensitivity Conductometric Array for Biosensing Applications" (Gore et al., sections III and IV), and the current-input loop that holds the electrode follows "CMOS Electro-Chemical DNA-Detection Array with On-Chip ADC" (Heer et al.).
+
+A conversion opens on a rising edge of D, runs at least 2048 cycles and closes on the next rising edge, which opens the next conversion. With D counted +1 high and −1 low, the input current is
+
+    Iin = Iref · ΣD / N
+
+and one LSB of a 2048-cycle conversion is 0.12 nA, since one decision that changes moves ΣD by 2.
+
+## Block diagram
+
+```
+  sensor               WE               SUM                               OUT
+  Iin || 5 nF ─────────o──[R_ISO 100k]───┬──────(-) integrator OTA ────────o─────(-) comparator ── CMP ── DFF ── D ──> window counter ──> sum_d, cycles,
+  (off chip)                             │      (+) VINT                   │     (+) VINT                 CLK         CLK, RSTN           over_range, done
+                                         ├────────||── Cint 2.5 pF ────────┘                                    │
+                                         ├── C_S 2 pF to VSS                                                    │
+                                         ├── +Iref  iref_p ──┐                                                  │
+                                         └── -Iref  iref_n ──┴── switch_pair (cascodes switched at their sources)┘
+                 IBIAS 1 uA ── bias ── IOTA, ICMP, IFEED, VCP
+```
+
+The integrator, switch_pair, iref_n, iref_p and comparator are drawn (doc/figures). The bias block, R_ISO and the top level are schematics with estimated wire loads, and the decision flip-flop is the kit's sg13g2_dfrbpq_1.
+
+## Ports
+
+| port | direction | domain | description |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog blocks |
+| VDDD | supply | 1.08 to 1.32 V | decision flip-flop, last comparator inverter, level shifter, window counter |
+| VSS | ground | | one ground for both domains |
+| IBIAS | in | VDDA | 1 µA reference current, sunk into an NMOS diode |
+| VINT | in | VDDA | electrode potential, 1.5 V in every bench |
+| WE | analog | VDDA | working electrode, at VINT + Iin·R_ISO |
+| CLK | in | VDDD | 250 kHz, 50 % duty |
+| D | out | VDDD | latched decision, changes within 100 ns after the rising CLK edge |
+| RSTN | in | VDDD | asynchronous, active low, clears the window counter only |
+| sum_d[12:0] | out | VDDD | signed sum of D over the last window (+1 high, −1 low) |
+| cycles[11:0] | out | VDDD | length of the last window in cycles, or 4095 with over_range |
+| over_range | out | VDDD | no closing edge within 4095 cycles |
+| over_high | out | VDDD | level of D at over-range, high for a positive input |
+| done | out | VDDD | one-cycle strobe with each new result |
+
+The counter outputs change on the falling edge of CLK.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| analog supply VDDA | 3.0 | 3.3 | 3.6 | V |
+| logic supply VDDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | −40 | 27 | 85 | C |
+| input current | −100 | | +100 | nA |
+| bias current IBIAS | | 1 | | µA |
+| sensor capacitance | | 5 | | nF |
+| clock | | 250 | | kHz |
+
+Below −125 nA and above +125 nA the counter reports over-range, with the sign of the input in over_high, and never a window.
+
+## Window counter
+
+The counter samples D on the falling edge of CLK, half a period after the decision flip-flop launches it, before any other use of D. A window opens on a rising edge of the sampled D. The first rising edge at least 2048 cycles later closes it, and `done` rises for one cycle with sum_d and cycles. That edge also opens the next window. If 4095 cycles pass without a closing edge, the counter reports over-range with D's level and starts counting again. RSTN clears the counter and its stored previous D, which resets high, so no window opens on the first cycle after reset. RSTN never reaches the loop, because a reset decision flip-flop would saturate the integrator and drag the electrode.
+
+The counter (rtl/window_counter.sv) has 59 flip-flops and routes to a 132 × 132 µm block through the kit's OpenROAD flow (flow/run.sh).
+
+## Results
+
+Each figure says where it comes from: **x** is the extracted layout of the drawn blocks with the rest as schematic, **s** a schematic, **m** the loop model with its parameters measured by the block benches at the same corner, and **e** an estimate from `.noise`. Unless a row says otherwise, the figures are from the sign-off run of the converter's configuration (`signoff run signoff/ostium.toml`) in the clean-clone CI run described in README.md, at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). Mismatch figures are mean ± 3σ of 30 fixed-seed samples.
+
+| parameter | conditions | min | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|---|
+| conversion error, \|rebuilt − applied\| | 256-cycle window at −80, 0 and +80 nA, three corners | 0.00 | 0.11 | 0.77 | nA | x+s | conv |
+| conversion error, whole conversion | 2048 cycles at +50 nA, tt | | 0.01 | | nA | x+s | conv_full |
+| conversion offset | 30 samples at tt, mean ± 3σ | −0.48 | +0.04 | +0.56 | nA | m | spread |
+| conversion gain error | 30 samples at tt, mean ± 3σ | −1.20 | −0.07 | +1.06 | % | m | spread |
+| INL | ±100 nA, mean of 16 conversions at 101 inputs, three corners | | 0.0065 | 0.0065 | nA | m | model |
+| model against transistors | same state and window, −80, 0 and +80 nA, tt | | 0.00 | 0.00 | nA | m, x+s | agreement |
+| hysteresis Δ | three corners | 91.1 | 109.4 | 122.7 | mV | x | cmp |
+| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ | 80.4 | | 133.5 | mV | x | cmp |
+| comparator decision delay | 20 mV overdrive, three corners | 371 | 384 | 387 | ns | x | cmp |
+| comparator kickback per decision | into the integrator output, tt | −1.49 | | +0.94 | fC | x | cmp |
+| OTA DC gain | three corners | 88.8 | 89.0 | 89.1 | dB | x | ota |
+| loop phase margin | sensor network and comparator load, three corners | 81.7 | 89.8 | 105.0 | deg | x+s | ota |
+| mid-band loop gain gm·R_ISO | three corners | 6.2 | 11.4 | 16.7 | dB | x+s | ota |
+| reference imbalance I+ − I− | 30 samples at each corner, mean ± 3σ | −1.06 | | +1.24 | nA | x+s | iref |
+| Iref against IBIAS/8 | 30 samples at each corner, mean ± 3σ | −1.20 | | +1.20 | % | x+s | iref |
+| steered charge error per pulse | pulses of 1 to 8 cycles, three corners | 0.09 | 0.18 | 0.41 | fC | x+s | pulse |
+| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ | −7.4 | | +7.1 | mV | x | ota |
+| input current noise, estimate | 61 Hz bandwidth of a 2048-cycle conversion, tt | | 8.3 | | pA rms | e, x+s | noise |
+| analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | x+s | power |
+| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 379 | 795 at 0 nA | 795 | | m | make plots |
+| the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1935 at 0 nA | 1935 | | m | make plots |
+| window counter setup slack | slow and fast, 5 % derate | 1900.04 | | 1900.10 | ns | routed | flow |
+| window counter hold slack | slow and fast, 5 % derate | 0.11 | | 0.27 | ns | routed | flow |
+| window counter area | 428 cells, 59 flip-flops | | 132 × 132 | | µm | routed | flow |
+
+The typical column is the tt figure. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.4 times less often than a plain first-order loop at 0 nA and about 1.9 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
+
+The window error of a single conversion stays within one integrator step over the window, (Iref + |Iin|)·Tclk over N cycles, which is up to 0.11 nA in a 2048-cycle conversion and 0.88 nA in the 256-cycle windows of the conv bench.
+
+## Plots
+
+`make plots` writes the model, loop and noise plots from its own runs at tt (the model bench, the noise bench and 80 cycles of the power bench at 0 nA with its traces kept), and `make figures` draws the cells.
+
+![transfer error and INL](figures/transfer.png)
+
+Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions. The model holds the measured references, comparator, OTA, passives and noise, but not the charge error per steered pulse (at most 0.41 fC at the corners and crossings in the pulse bench). Review R10 puts the bow of 2 fC a pulse at 0.15 nA, so 0.41 fC would bow the transfer by about 0.03 nA, which the model does not show.
+
+![D, OUT and SUM over twelve cycles](figures/loop.png)
+
+D, OUT − VINT and SUM − VINT over twelve cycles of the loop at 0 nA, tt, with the drawn blocks extracted. OUT ramps by Iref/Cint between the trip points at about ±Δ, and SUM steps between about +2.6 and −2.6 mV as the reference current reverses.
+
+![noise spectrum](figures/noise.png)
+
+Noise current into Cint in each switch state, from `.noise` at tt. The input-referred figure weights the average of the two spectra by the sinc² of a 2048-cycle conversion.
+
+| cell | picture | area (µm²) |
+|---|---|---|
+| integrator | ![integrator](figures/integrator.png) | 11321 |
+| iref_n | ![iref_n](figures/iref_n.png) | 1817 |
+| iref_p | ![iref_p](figures/iref_p.png) | 1257 |
+| switch_pair | ![switch_pair](figures/switch_pair.png) | 1181 |
+| comparator | ![comparator](figures/comparator.png) | 2390 |
+
+## Limitations
+
+- The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices are silent in transient.
+- The model agreement row compares the rebuilt currents of one 256-cycle window, which depend on the references and hardly on Δ, the OTA or the delay. The agreement bench also prints the number of cycles for which the model makes the transistors' decisions (same_decisions).
+- Under mismatch each block bench of the model takes its own draw, so the spread figures of the model come from parameters that are not those of one instance. The offset and gain follow the reference bench.
+- The loop benches run no mismatch samples, because the unity-gain copy that sets SUM's starting point takes its own draw.
+- The counter block's DRC leaves out the density rules, which hold for a whole chip after fill.
