@@ -273,8 +273,8 @@ def main(argv=None):
         if window is None:
             return False
         done = int(times[-1] / CLOCK_PERIOD + 1e-9)
-        bits = reconstruct.to_bits(cycle_values(times, traces[:, 0], done), vddd)
         try:
+            bits = reconstruct.to_bits(cycle_values(times, traces[:, 0], done), vddd)
             for lead_in in lead_ins:
                 reconstruct.window(bits, lead_in, window)
         except reconstruct.RecordError:
