@@ -111,7 +111,7 @@ Transfer error and INL of the model at tt, each point the mean of 16 consecutive
 
 ![D, OUT and SUM over twelve cycles](figures/loop.png)
 
-D, OUT − VINT and SUM − VINT over twelve cycles of the loop at 0 nA, tt, with the drawn blocks extracted. OUT ramps by Iref/Cint between the trip points at about ±Δ, and SUM steps between about +2.6 and −2.6 mV as the reference current reverses.
+D, OUT − VINT and SUM − VINT over twelve cycles of the loop at 0 nA, tt, with the drawn blocks extracted. OUT − VINT ramps while D holds and turns at the first rising CLK edge after it has crossed a trip point at about ±Δ, so its swing exceeds ±Δ by up to one cycle's ramp. SUM steps between about +2.6 and −2.6 mV as the reference current reverses.
 
 ![noise spectrum](figures/noise.png)
 
