@@ -20,9 +20,15 @@ build/gmid/nmos_tt.txt: ostium/gmid.py
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
 
+# The kit's PCell library writes its preprocessed modules under the temporary folder by fixed names
+# and deletes them after loading, so two drawings at once can lose each other's files. Each run
+# gets a folder of its own.
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<
+	@scratch=$$(mktemp -d) && \
+	echo "KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<" && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # EXTRACTION WITH MERGED FINGERS
 # Magic writes every finger as a device of its own: the integrator's 14 devices became 121, which
