@@ -37,6 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Metal rules at via ends.** The integrator script's Metal3 columns were drawn with swapped ends when the first point was the upper one, so their end vias stuck out (M3.c1). Via1 on the tap strips sat at the strip ends (V1.c1), a Via2 had no Metal2 under it (V2.c1), a drain landing was a lone 0.09 um2 piece of Metal2 (M2.d), and a VSS landing was 0.135 um from the tap's Metal1 (M1.b). Each was mended in the script.
 
 - **Gate lines beside the switch drain straps.** In the first switch_pair layout each NMOS switch's gate line ran for about 8 um beside its own Metal1 strap to the cascode, 1.1 to 1.2 fF of gate-to-drain coupling, and the SINK and SOURCE tracks ran beside the dhigh and dlow tracks. Every pulse then carried about -0.4 fC, so pulse_charge was 0.418, 0.551 and 0.262 fC at tt, ss_cold and ff_hot (`signoff run signoff/switch_pair.toml`). Removing couplings from the extracted netlist one group at a time put the strap couplings first. Each switch's gate now leaves on the side away from its strap and the SINK and SOURCE tracks moved, and the row gives 0.21, 0.431 and 0.119 fC.
+- **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on /tmp/SVaricap_code_pre.py, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
 
 ## Whole loop
 
@@ -48,8 +49,6 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Run time of the loop.** The first loop ran at about 3 s a cycle with some 250 PSP devices. The bias block's unit arrays are now written with m (none of them sets I+ against I-, and the kit scales their Vt and beta mismatch by the square root of m), the counter's input is one kit inverter instead of a flip-flop, and the equilibrium copy of the integrator is present only in the first piece. With gear, reltol 1e-4, a 0.1 fC charge tolerance and a 40 ns step ceiling the loop runs at about 25 cycles a minute, so the whole 2048-cycle conversion does not fit signoff's 30-minute run limit. Writing the unit arrays with m raised the random spread of Iref's absolute value (sigma 0.9 % at tt over 30 samples against 0.6 % with separate units), which no row holds yet (`signoff sim signoff/ostium.toml iref --corner tt --samples 30`, before and after the change).
 - **Latch flips at the tight tolerances.** The decision timing check added to every loop run found D changing away from a rising CLK edge even with gear, reltol 1e-4, chgtol 0.1 fC and a 40 ns ceiling: twice in 400 cycles at -80 nA and at +80 nA (tt, conv runs of the landed schematic). At 121.37 us of the +80 nA run, 370 ns after a rising edge with CMP low throughout, the master latch node of the kit flip-flop went from 1.2 V to 0 V within one 3.8 ns step, taken after the simulator had cut its 40 ns step, and Q followed. We take it for the rejected-step fault above settling the latch in its other state, since the same stretch run again with tighter steps keeps the latch. The landed runs had such flips unseen, and the loop followed the wrong decision, so their windows stayed plausible. A stretch with a flip is now run again from the last point clear of an edge before it, with the next tighter attempt, and the run fails if D still changes away from a rising edge.
 - **Looser tolerances flip more often.** With chgtol 1 fC and a 200 ns ceiling, the conv runs at tt showed 7, 13 and 8 flips in 360 to 380 cycles at -80, 0 and +80 nA. Slower clock edges (20 ns instead of 5 ns) took more Newton iterations and stopped within 10 cycles. Neither is used.
-
-- **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on /tmp/SVaricap_code_pre.py, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
 
 ## Window counter and flow
 
