@@ -18,15 +18,8 @@ PLAIN_INPUTS = (-80e-9, -40e-9, 0.0, 40e-9, 80e-9)
 
 def parameters_from_log(path):
     """Model parameters as the model bench printed them."""
-    text = Path(path).read_text()
     names = tuple(model.printed(model.Parameters.ideal()))
-    figures = model.read_figures(text, names, path)
-    return model.Parameters(
-        i_plus=figures["i_plus_na"] * 1e-9, i_minus=figures["i_minus_na"] * 1e-9,
-        delta=figures["delta_mv"] * 1e-3, offset=figures["offset_mv"] * 1e-3, delay=figures["delay_ns"] * 1e-9,
-        gain=10 ** (figures["gain_db"] / 20), gm=figures["gm_us"] * 1e-6, ota_offset=figures["ota_offset_mv"] * 1e-3,
-        r_iso=figures["r_iso_kohm"] * 1e3, c_int=figures["c_int_pf"] * 1e-12, c_sum=figures["c_sum_pf"] * 1e-12,
-        noise_density=figures["noise_density_fa"] * 1e-15)
+    return model.from_printed(model.read_figures(Path(path).read_text(), names, path))
 
 
 def transfer(parameters, out):

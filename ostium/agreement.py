@@ -58,12 +58,7 @@ def main(argv=None):
     iin = reconstruct.spice_number(iin_text)
 
     def closed(times, traces):
-        done = int(times[-1] / transient.CLOCK_PERIOD + 1e-9)
-        try:
-            reconstruct.window(reconstruct.to_bits(transient.cycle_values(times, traces[:, DECISION], done), vddd), LEAD_IN, WINDOW)
-        except reconstruct.RecordError:
-            return False
-        return True
+        return transient.windows_closed(times, traces, vddd, [LEAD_IN], WINDOW)
 
     try:
         parameters = model.measure(folder / "blocks")

@@ -312,6 +312,16 @@ def printed(parameters):
             "c_sum_pf": p.c_sum * 1e12, "noise_density_fa": p.noise_density * 1e15, "delay_ns": p.delay * 1e9}
 
 
+def from_printed(figures):
+    """Parameters from the figures that printed() gives, as the model bench prints them."""
+    f = figures
+    return Parameters(
+        i_plus=f["i_plus_na"] * 1e-9, i_minus=f["i_minus_na"] * 1e-9, delta=f["delta_mv"] * 1e-3,
+        offset=f["offset_mv"] * 1e-3, gain=10 ** (f["gain_db"] / 20), gm=f["gm_us"] * 1e-6,
+        ota_offset=f["ota_offset_mv"] * 1e-3, r_iso=f["r_iso_kohm"] * 1e3, c_int=f["c_int_pf"] * 1e-12,
+        c_sum=f["c_sum_pf"] * 1e-12, noise_density=f["noise_density_fa"] * 1e-15, delay=f["delay_ns"] * 1e-9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spread", action="store_true", help="only offset and gain error, from a short sweep")

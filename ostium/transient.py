@@ -239,6 +239,18 @@ def cycle_values(times, trace, cycles):
     return numpy.interp(numpy.arange(cycles + 1) * CLOCK_PERIOD, times, trace)
 
 
+def windows_closed(times, traces, vddd, lead_ins, cycles):
+    """True once the record holds a closed window after each lead-in."""
+    done = int(times[-1] / CLOCK_PERIOD + 1e-9)
+    try:
+        bits = reconstruct.to_bits(cycle_values(times, traces[:, 0], done), vddd)
+        for lead_in in lead_ins:
+            reconstruct.window(bits, lead_in, cycles)
+    except reconstruct.RecordError:
+        return False
+    return True
+
+
 def balance_current(found, vint, out, we):
     """The window's current with the charge left on Cint and the electrode added back, so that it
     carries no window error; a measure of the simulator's charge accuracy, not of the converter."""
@@ -270,16 +282,7 @@ def main(argv=None):
     lead_ins = [args.lead_in] + ([args.late_lead_in] if args.late_lead_in else [])
 
     def closed(times, traces):
-        if window is None:
-            return False
-        done = int(times[-1] / CLOCK_PERIOD + 1e-9)
-        try:
-            bits = reconstruct.to_bits(cycle_values(times, traces[:, 0], done), vddd)
-            for lead_in in lead_ins:
-                reconstruct.window(bits, lead_in, window)
-        except reconstruct.RecordError:
-            return False
-        return True
+        return window is not None and windows_closed(times, traces, vddd, lead_ins, window)
 
     started = time.monotonic()
     try:

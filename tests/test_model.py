@@ -131,3 +131,12 @@ def test_adapted_deck(tmp_path):
     assert f'.include "{tmp_path / "blocks/top.spice"}"' in lines
     assert not any("amp.spice" in line or "stdcell" in line or line.startswith(".lib") for line in lines)
     assert lines[-2:] == [".param vdd=3.0", ".end"]
+
+
+def test_printed_parameters_read_back():
+    parameters = model.Parameters(i_plus=125.5e-9, i_minus=124.5e-9, delta=0.11, offset=-1e-4, gain=2.8e4,
+                                  gm=4e-5, r_iso=1.01e5, c_int=2.5e-12, c_sum=2.1e-12, ota_offset=-2e-5,
+                                  noise_density=1.1e-12, delay=3.8e-7)
+    again = model.from_printed(model.printed(parameters))
+    for name, value in parameters.__dict__.items():
+        assert getattr(again, name) == pytest.approx(value, rel=1e-12)

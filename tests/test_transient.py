@@ -189,3 +189,19 @@ def test_flip_with_every_attempt_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(transient, "ATTEMPTS", [transient.ATTEMPTS[0]])
     with pytest.raises(SimulationError, match="flipped"):
         transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
+
+
+def test_windows_closed_only_after_every_lead_in():
+    period = transient.CLOCK_PERIOD
+    bits = [1, 1, 0, 0] * 150
+    times = numpy.arange(len(bits) * 40) * period / 40
+    d = numpy.repeat(numpy.array(bits, dtype=float) * 1.2, 40)
+    traces = d[:, None]
+    assert transient.windows_closed(times, traces, 1.2, [64], 256)
+    assert not transient.windows_closed(times, traces, 1.2, [64, 400], 256)
+
+
+def test_windows_closed_waits_on_an_undecided_level():
+    times = numpy.linspace(0, 400 * transient.CLOCK_PERIOD, 16001)
+    traces = numpy.full((times.size, 1), 0.6)
+    assert not transient.windows_closed(times, traces, 1.2, [64], 256)
