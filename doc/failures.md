@@ -50,6 +50,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Latch flips at the tight tolerances.** The decision timing check added to every loop run found D changing away from a rising CLK edge even with gear, reltol 1e-4, chgtol 0.1 fC and a 40 ns ceiling: twice in 400 cycles at -80 nA and at +80 nA (tt, conv runs of the landed schematic). At 121.37 us of the +80 nA run, 370 ns after a rising edge with CMP low throughout, the master latch node of the kit flip-flop went from 1.2 V to 0 V within one 3.8 ns step, taken after the simulator had cut its 40 ns step, and Q followed. We take it for the rejected-step fault above settling the latch in its other state, since the same stretch run again with tighter steps keeps the latch. The landed runs had such flips unseen, and the loop followed the wrong decision, so their windows stayed plausible. A stretch with a flip is now run again from the last point clear of an edge before it, with the next tighter attempt, and the run fails if D still changes away from a rising edge.
 - **Looser tolerances flip more often.** With chgtol 1 fC and a 200 ns ceiling, the conv runs at tt showed 7, 13 and 8 flips in 360 to 380 cycles at -80, 0 and +80 nA. Slower clock edges (20 ns instead of 5 ns) took more Newton iterations and stopped within 10 cycles. Neither is used.
 
+- **Window error taken as one count.** A model test first claimed that a 256-cycle window rebuilds a constant current within one count, and it failed at -99, 1 and 62.5 nA. A window closes up to one integrator step, (Iref + |Iin|)·Tclk, away from the integrator state where it opened, so the bound is (Iref + |Iin|)/N. The test uses that bound.
+
 ## Window counter and flow
 
 - **Over-range one cycle early after reset.** The first falling edge after reset only loads the capture register, but the window logic counted that cycle with the register's reset value, so a rising edge of D after 4094 low cycles from reset was reported as over-range instead of opening a window (logic bench case edge_before_limit). A `sampled` register, clear at reset and set on the first falling edge, now holds the window logic until D has really been captured.
