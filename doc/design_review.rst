@@ -40,7 +40,7 @@ No limit of the specification was eased.
      - A reset decision flip-flop saturates the integrator and drags the electrode for about 46 ms.
      - breaks electrode hold
      - The decision flip-flop has RESET_B tied to VDDD; RSTN clears the counter only, and its stored previous D resets high.
-     - bench logic, reset case: the model's D at 23.7 nA with RSTN low for 250 cycles (1 ms) in mid-conversion, windows after the release against the reference, no window on the first edge after reset, row logic_reset counts unknown outputs. RSTN is no port of the analog netlist (blocks/ostium.spice), so no transistor run with RSTN was made: the loop is the conv bench's loop whatever RSTN does.
+     - bench conv_rstn at +80 nA, tt: the transistor loop's D drives the counter's RTL in Icarus with RSTN low for 250 cycles (1 ms) from cycle 128, in mid-window; own rows reset_electrode (WE moves less than 1 mV from RSTN's fall to the close of the next window) and reset_window (that window within 4 nA). Bench logic, reset case: the model's D at 23.7 nA with the same pulse, windows after the release against the reference, no window on the first edge after reset; row logic_reset counts unknown outputs.
    * - R6
      - Imbalance budget missed the kit's sigma(beta) and absolute sigma(W) terms and the rise of gm/ID at -40 C.
      - blocks iref_imbalance

@@ -10,7 +10,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ostium import reconstruct
+from ostium import model, reconstruct
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "window_counter.sv", ROOT / "tests" / "logic" / "window_counter_tb.sv"]
@@ -46,6 +46,7 @@ class Case:
     resets: list = field(default_factory=list)  # (first cycle, length) of each RSTN pulse after the first
     least_windows: int = 0
     over_range: bool = False
+    cycles: int = CYCLES  # least window length
 
     def reset_levels(self):
         levels = [0] * RESET_CYCLES + [1] * (len(self.bits) - RESET_CYCLES)
@@ -60,7 +61,7 @@ class Case:
         return [(fall, rise + SYNC_CYCLES, end - 1) for (fall, rise), end in zip(starts, ends)]
 
     def expected(self):
-        return [as_tuples(reconstruct.reports(self.bits[first:end], CYCLES, LIMIT))
+        return [as_tuples(reconstruct.reports(self.bits[first:end], self.cycles, LIMIT))
                 for _, first, end in self.segments()]
 
 
@@ -72,9 +73,7 @@ def as_tuples(found):
 
 # REFERENCE RECORDS
 def model_bits(iin, cycles):
-    from ostium.model import Parameters, decisions
-
-    record = decisions(Parameters.ideal(), iin, cycles, seed=0)
+    record = model.decisions(model.Parameters.ideal(), iin, cycles, seed=0)
     bits = [int(bit) for bit in record]
     if len(bits) != cycles or any(bit not in (0, 1) for bit in bits):
         raise BenchError(f"the model gave {len(bits)} decisions, not {cycles} of 0 or 1, at {iin * 1e9:g} nA")
@@ -198,14 +197,16 @@ def run(command, folder, what):
     return result
 
 
-def compile_bench(folder):
-    image = folder / f"{TOP}.vvp"
-    run(["iverilog", "-g2012", "-s", TOP, "-o", str(image)] + [str(source) for source in SOURCES], folder, "iverilog")
+def compile_bench(folder, cycles=CYCLES):
+    image = folder / f"{TOP}_{cycles}.vvp"
+    run(["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.CYCLES={cycles}", "-o", str(image)]
+        + [str(source) for source in SOURCES], folder, "iverilog")
     return image
 
 
 def run_case(case, image, folder):
-    """Simulates one case and returns its failures, reports and unknown outputs."""
+    """Simulates one case and returns its failures, reports and unknown outputs, and the reports
+    after each reset as (cycle RSTN fell, reports)."""
     stimulus = folder / f"{case.name}.txt"
     stimulus.write_text("".join(f"{bit} {level}\n" for bit, level in zip(case.bits, case.reset_levels())))
     result = run(["vvp", "-n", str(image), f"+stimulus={stimulus}"], folder, f"vvp {case.name}")
@@ -221,7 +222,7 @@ def run_case(case, image, folder):
     if [fall for fall, _ in segments] != falls:
         raise BenchError(f"{case.name}: RSTN fell at cycles {[fall for fall, _ in segments]}, not {falls}")
     count = sum(failures(want, got) for want, (_, got) in zip(expected, segments))
-    return count, sum(len(got) for _, got in segments), unknown
+    return count, sum(len(got) for _, got in segments), unknown, segments
 
 
 def main(argv=None):
@@ -237,11 +238,11 @@ def main(argv=None):
             totals = [0, 0, 0]
             found = cases()
             for case in found:
-                result = run_case(case, image, folder)
+                result = run_case(case, image, folder)[:3]
                 print(f"{case.name}: {result[1]} reports, {result[0]} failures, {result[2]} unknown outputs",
                       file=sys.stderr)
                 totals = [total + part for total, part in zip(totals, result)]
-        except (OSError, BenchError, ImportError) as error:
+        except (OSError, BenchError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
     print(f"cases = {len(found)}")

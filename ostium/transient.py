@@ -251,6 +251,21 @@ def windows_closed(times, traces, vddd, lead_ins, cycles):
     return True
 
 
+def report_run(done, restarts, reruns, work, minutes, stray):
+    """Prints the run's cost and its stray changes of D; false when there are any."""
+    print(f"restarts = {restarts}")
+    print(f"flip_reruns = {reruns}")
+    print(f"cycles = {done}")
+    print(f"cycles_per_minute = {done / minutes:.1f}")
+    print(f"time_points = {work['time_points']:.0f}")
+    print(f"simulator_seconds = {work['simulator_seconds']:.1f}")
+    print(f"stray_d_changes = {len(stray)}")
+    if len(stray):
+        shown = ", ".join(f"{value * 1e6:.4f} us" for value in stray[:10])
+        print(f"error: D changed {len(stray)} times away from a rising CLK edge, first at {shown}", file=sys.stderr)
+    return not len(stray)
+
+
 def balance_current(found, vint, out, we):
     """The window's current with the charge left on Cint and the electrode added back, so that it
     carries no window error; a measure of the simulator's charge accuracy, not of the converter."""
@@ -297,16 +312,7 @@ def main(argv=None):
     levels = cycle_values(times, d, done)
     (folder / "d_record.txt").write_text("time v(d)\n" + "".join(
         f"{cycle * CLOCK_PERIOD:.6e} {level:.6e}\n" for cycle, level in enumerate(levels)))
-    print(f"restarts = {restarts}")
-    print(f"flip_reruns = {reruns}")
-    print(f"cycles = {done}")
-    print(f"cycles_per_minute = {done / minutes:.1f}")
-    print(f"time_points = {work['time_points']:.0f}")
-    print(f"simulator_seconds = {work['simulator_seconds']:.1f}")
-    print(f"stray_d_changes = {len(stray)}")
-    if len(stray):
-        shown = ", ".join(f"{value * 1e6:.4f} us" for value in stray[:10])
-        print(f"error: D changed {len(stray)} times away from a rising CLK edge, first at {shown}", file=sys.stderr)
+    if not report_run(done, restarts, reruns, work, minutes, stray):
         return 1
     if args.bench == "power":
         inside = (times >= POWER_WINDOW[0] * CLOCK_PERIOD) & (times <= POWER_WINDOW[1] * CLOCK_PERIOD)

@@ -93,6 +93,6 @@ def test_held_level_expects_over_range():
 def test_counter_matches_reference(tmp_path):
     image = logic.compile_bench(tmp_path)
     case = Case("pattern", logic.after_reset([1, 1, 1, 1, 0] * 1800), [(2500, 20)])
-    failures, reports, unknown = logic.run_case(case, image, tmp_path)
+    failures, reports, unknown, _ = logic.run_case(case, image, tmp_path)
     assert (failures, unknown) == (0, 0)
     assert reports == sum(len(segment) for segment in case.expected()) >= 3

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module window_counter_tb;
+module window_counter_tb #(
+    parameter int CYCLES = 2048  // least window length of the counter
+);
 
   localparam realtime PERIOD = 4000ns;  // 250 kHz
   localparam realtime LAUNCH = 1ns;     // decision flip-flop, clock to D
@@ -11,7 +13,7 @@ module window_counter_tb;
   logic signed [12:0] sum_d;
   logic        [11:0] cycles;
 
-  window_counter dut (.*);
+  window_counter #(.CYCLES(CYCLES)) dut (.*);
 
   string  stimulus;
   integer file, matched, level, reset_level, cycle, unknown;
