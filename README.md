@@ -48,7 +48,7 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, and a second clean-clone run of 87aa4ae gave the same figures. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, and clean-clone runs of 87aa4ae and c57da84 gave the same figures; the two reset rows come from the run of c57da84, which added them. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -70,6 +70,8 @@ The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, a
 | Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.06 to +1.20 | -1.20 to +1.18 | -0.96 to +1.20 | x+s | iref |
 | SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.8 to +6.4 | -6.1 to +5.9 | -7.4 to +7.1 | x | ota |
 | Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.7 to 120.1 | 80.4 to 101.7 | 112.0 to 133.5 | x | cmp |
+| WE move from RSTN's fall through 1 ms low at +80 nA to the next window's close (own row, review R5) | ≤ 1 mV | 0.06 | | | x+s, RTL | conv_rstn |
+| first window after that reset, \|error\| (own row, review R5) | ≤ 4 nA | 0.11 | | | x+s, RTL | conv_rstn |
 | conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.48 to +0.56 | | | m, x+s | spread |
 | conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.20 to +1.06 | | | m, x+s | spread |
 
@@ -97,7 +99,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 52 and 51 minutes in the two clean-clone runs on 8 cores, most of it the whole conversion.
+A whole `bash .ci/run` took 52, 51 and 50 minutes in the three clean-clone runs that passed, on 8 cores, most of it the whole conversion.
 
 The datasheet is doc/datasheet.md.
 

@@ -62,7 +62,7 @@ Below −125 nA and above +125 nA the counter reports over-range, with the sign 
 
 ## Window counter
 
-The counter samples D on the falling edge of CLK, half a period after the decision flip-flop launches it, before any other use of D. A window opens on a rising edge of the sampled D. The first rising edge at least 2048 cycles later closes it, and `done` rises for one cycle with sum_d and cycles. That edge also opens the next window. If 4095 cycles pass without a closing edge, the counter reports over-range with D's level and starts counting again. RSTN clears the counter and its stored previous D, which resets high, so no window opens on the first cycle after reset. RSTN never reaches the loop, because a reset decision flip-flop would saturate the integrator and drag the electrode.
+The counter samples D on the falling edge of CLK, half a period after the decision flip-flop launches it, before any other use of D. A window opens on a rising edge of the sampled D. The first rising edge at least 2048 cycles later closes it, and `done` rises for one cycle with sum_d and cycles. That edge also opens the next window. If 4095 cycles pass without a closing edge, the counter reports over-range with D's level and starts counting again. RSTN clears the counter and its stored previous D, which resets high, so no window opens on the first cycle after reset. RSTN never reaches the loop, because a reset decision flip-flop would saturate the integrator and drag the electrode. In the conv_rstn run the transistor loop's decisions at +80 nA drive the counter's RTL with RSTN low for 1 ms in mid-window: the counter drops the window that opened at cycle 9, opens the next one eight cycles after the release and reports it within 0.11 nA, and the electrode moves by 0.06 mV from RSTN's fall to that window's close. The design review puts the drift with a reset decision flip-flop at about 41 mV a millisecond, a hand figure that no run here checks.
 
 The counter (rtl/window_counter.sv) has 59 flip-flops and routes to a 132 × 132 µm block through the kit's OpenROAD flow (flow/run.sh).
 
@@ -93,6 +93,8 @@ Each figure says where it comes from: **x** is the extracted layout of the drawn
 | analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | x+s | power |
 | changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 379 | 795 at 0 nA | 795 | | m | make plots |
 | the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1935 at 0 nA | 1935 | | m | make plots |
+| electrode move through a reset | RSTN low for 1 ms in mid-window at +80 nA, from its fall to the close of the next window, tt | | 0.06 | | mV | x+s, RTL | conv_rstn |
+| error of the first window after that reset | 256-cycle window, same run | | 0.11 | | nA | x+s, RTL | conv_rstn |
 | window counter setup slack | slow and fast, 5 % derate | 1900.04 | | 1900.10 | ns | routed | flow |
 | window counter hold slack | slow and fast, 5 % derate | 0.11 | | 0.27 | ns | routed | flow |
 | window counter area | 428 cells, 59 flip-flops | | 132 × 132 | | µm | routed | flow |
@@ -131,4 +133,5 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 - The model agreement row compares the rebuilt currents of one 256-cycle window, which depend on the references and hardly on Δ, the OTA or the delay. The agreement bench also prints the number of cycles for which the model makes the transistors' decisions (same_decisions).
 - Under mismatch each block bench of the model takes its own draw, so the spread figures of the model come from parameters that are not those of one instance. The offset and gain follow the reference bench.
 - The loop benches run no mismatch samples, because the unity-gain copy that sets SUM's starting point takes its own draw.
+- The reset run is made at tt alone. RSTN reaches only the counter, so the loop in that run is the loop of the conversion rows, which run at every corner.
 - The counter block's DRC leaves out the density rules, which hold for a whole chip after fill.
