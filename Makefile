@@ -25,10 +25,8 @@ layout: $(CELLS:%=build/layout/%.gds)
 # gets a folder of its own.
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
-	@scratch=$$(mktemp -d) && \
-	echo "KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<" && \
-	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=$@ -r $<; \
-	status=$$?; rm -rf $$scratch; exit $$status
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		$(KLAYOUT) -zz -rd out=$@ -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # EXTRACTION WITH MERGED FINGERS
 # Magic writes every finger as a device of its own: the integrator's 14 devices became 121, which

@@ -79,8 +79,8 @@ def main(argv=None):
         print(f"stray_d_changes = {len(stray)}")
         if len(stray):
             raise transient.SimulationError(f"D changed {len(stray)} times away from a rising CLK edge")
-        done = int(times[-1] / transient.CLOCK_PERIOD + 1e-9)
-        bits = reconstruct.to_bits(transient.cycle_values(times, traces[:, DECISION], done), vddd)
+        done = transient.cycles_done(times)
+        bits = transient.decision_bits(times, traces[:, DECISION], vddd)
 
         # MODEL FROM THE OPENING STATE
         opening = reconstruct.window(bits, LEAD_IN, WINDOW).start

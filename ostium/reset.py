@@ -29,8 +29,7 @@ class ResetError(RuntimeError):
 
 def stimulus_bits(times, d, vddd):
     """D launched at each rising CLK edge, which is the cycle sample after that edge."""
-    done = int(times[-1] / transient.CLOCK_PERIOD + 1e-9)
-    return reconstruct.to_bits(transient.cycle_values(times, d, done), vddd)[1:]
+    return transient.decision_bits(times, d, vddd)[1:]
 
 
 def channel_case(bits):
@@ -48,13 +47,13 @@ def window_after_release(bits):
 
 
 def counted_window(reports):
-    """sum_d and cycles of the counter's first report after the release, which must be a window."""
+    """cycles and sum_d of the counter's first report after the release, which must be a window."""
     if not reports:
         raise ResetError("the counter reported nothing after the release")
     sum_d, cycles, over_range, _ = reports[0]
     if over_range or sum_d is None or not cycles:
         raise ResetError(f"the counter's first report after the release is no window: {reports[0]}")
-    return sum_d, cycles
+    return cycles, sum_d
 
 
 def largest_move(samples, first, last):
@@ -81,7 +80,7 @@ def main():
     try:
         # TRANSISTOR LOOP
         times, traces, restarts, reruns, work = transient.simulate(folder, CYCLES, loop, vddd, closed)
-        done = int(times[-1] / transient.CLOCK_PERIOD + 1e-9)
+        done = transient.cycles_done(times)
         stray = transient.stray_changes(times, traces[:, DECISION], vddd)
         if not transient.report_run(done, restarts, reruns, work, (time.monotonic() - started) / 60, stray):
             return 1
@@ -94,7 +93,7 @@ def main():
         case = channel_case(bits)
         image = logic.compile_bench(folder, WINDOW)
         failures, _, unknown, segments = logic.run_case(case, image, folder)
-        sum_d, cycles = counted_window(segments[1][1])
+        counted = reconstruct.Window(reference.start, *counted_window(segments[1][1]))
 
         # ELECTRODE
         # The sample of cycle n lies 1 us before rising edge n; RSTN falls 1 us after edge FALL.
@@ -105,13 +104,13 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     applied = reconstruct.spice_number(iin_text)
-    rebuilt = reconstruct.IREF * sum_d / cycles
+    rebuilt = counted.current()
     print(f"reset_cycle = {FALL}")
     print(f"release_cycle = {FALL + LOW}")
     print(f"reports_before_reset = {len(segments[0][1])}")
     print(f"window_start = {reference.start}")
-    print(f"window_cycles = {cycles}")
-    print(f"sum_d = {sum_d}")
+    print(f"window_cycles = {counted.cycles}")
+    print(f"sum_d = {counted.sum_d}")
     print(f"iin_rebuilt_na = {rebuilt * 1e9:.4f}")
     print(f"error_na = {abs(rebuilt - applied) * 1e9:.4f}")
     print(f"we_move_mv = {move * 1e3:.4f}")

@@ -239,11 +239,20 @@ def cycle_values(times, trace, cycles):
     return numpy.interp(numpy.arange(cycles + 1) * CLOCK_PERIOD, times, trace)
 
 
+def cycles_done(times):
+    """Whole clock cycles in a record."""
+    return int(times[-1] / CLOCK_PERIOD + 1e-9)
+
+
+def decision_bits(times, d, vddd):
+    """D as logic values, one a cycle; the value of cycle n was launched at rising edge n - 1."""
+    return reconstruct.to_bits(cycle_values(times, d, cycles_done(times)), vddd)
+
+
 def windows_closed(times, traces, vddd, lead_ins, cycles):
     """True once the record holds a closed window after each lead-in."""
-    done = int(times[-1] / CLOCK_PERIOD + 1e-9)
     try:
-        bits = reconstruct.to_bits(cycle_values(times, traces[:, 0], done), vddd)
+        bits = decision_bits(times, traces[:, TRACES.index("v(d)")], vddd)
         for lead_in in lead_ins:
             reconstruct.window(bits, lead_in, cycles)
     except reconstruct.RecordError:
@@ -306,7 +315,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - started) / 60
-    done = int(times[-1] / CLOCK_PERIOD + 1e-9)
+    done = cycles_done(times)
     d, supply, vint, out, we, _ = (traces[:, column] for column in range(len(TRACES)))
     stray = stray_changes(times, d, vddd)
     levels = cycle_values(times, d, done)

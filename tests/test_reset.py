@@ -48,12 +48,12 @@ def test_counter_window_is_the_reference_window(tmp_path):
     reference = reset.window_after_release(bits)
     assert (failures, unknown) == (0, 0)
     assert segments[0][1] == []
-    assert reset.counted_window(segments[1][1]) == (reference.sum_d, reference.cycles)
+    assert reset.counted_window(segments[1][1]) == (reference.cycles, reference.sum_d)
 
 
 # COUNTER REPORTS
 def test_first_report_must_be_a_window():
-    assert reset.counted_window([(164, 257, 0, 0), (170, 260, 0, 0)]) == (164, 257)
+    assert reset.counted_window([(164, 257, 0, 0), (170, 260, 0, 0)]) == (257, 164)
     with pytest.raises(ResetError):
         reset.counted_window([(0, 4095, 1, 1)])
     with pytest.raises(ResetError):
