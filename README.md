@@ -48,7 +48,7 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, and clean-clone runs of 87aa4ae and c57da84 gave the same figures; the two reset rows come from the run of c57da84, which added them. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, and clean-clone runs of 87aa4ae, c57da84 and 8574b80 gave the same figures; the two reset rows come from the runs of c57da84 and 8574b80, which gave the same values. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 52, 51 and 50 minutes in the three clean-clone runs that passed, on 8 cores, most of it the whole conversion.
+A whole `bash .ci/run` took 52, 51, 50 and 59 minutes in the four clean-clone runs that passed, on 8 cores, most of it the whole conversion.
 
 The datasheet is doc/datasheet.md.
 

@@ -62,7 +62,7 @@ Below −125 nA and above +125 nA the counter reports over-range, with the sign 
 
 ## Window counter
 
-The counter samples D on the falling edge of CLK, half a period after the decision flip-flop launches it, before any other use of D. A window opens on a rising edge of the sampled D. The first rising edge at least 2048 cycles later closes it, and `done` rises for one cycle with sum_d and cycles. That edge also opens the next window. If 4095 cycles pass without a closing edge, the counter reports over-range with D's level and starts counting again. RSTN clears the counter and its stored previous D, which resets high, so no window opens on the first cycle after reset. RSTN never reaches the loop, because a reset decision flip-flop would saturate the integrator and drag the electrode. In the conv_rstn run the transistor loop's decisions at +80 nA drive the counter's RTL with RSTN low for 1 ms in mid-window: the counter drops the window that opened at cycle 9, opens the next one eight cycles after the release and reports it within 0.11 nA, and the electrode moves by 0.06 mV from RSTN's fall to that window's close. The design review puts the drift with a reset decision flip-flop at about 41 mV a millisecond, a hand figure that no run here checks.
+The counter samples D on the falling edge of CLK, half a period after the decision flip-flop launches it, before any other use of D. A window opens on a rising edge of the sampled D. The first rising edge at least 2048 cycles later closes it, and `done` rises for one cycle with sum_d and cycles. That edge also opens the next window. If 4095 cycles pass without a closing edge, the counter reports over-range with D's level and starts counting again. RSTN clears the counter and its stored previous D, which resets high, so no window opens on the first cycle after reset. RSTN never reaches the loop, because a reset decision flip-flop would saturate the integrator and drag the electrode. In the conv_rstn run of the clean-clone CI runs (README.md) the transistor loop's decisions at +80 nA drive the counter's RTL with RSTN low for 1 ms in mid-window: the counter drops the window that opened at cycle 9, opens the next one eight cycles after the release and reports it within 0.11 nA, and the electrode moves by 0.06 mV from RSTN's fall to that window's close. The design review puts the drift with a reset decision flip-flop at about 41 mV a millisecond, a hand figure that no run here checks.
 
 The counter (rtl/window_counter.sv) has 59 flip-flops and routes to a 132 × 132 µm block through the kit's OpenROAD flow (flow/run.sh).
 
