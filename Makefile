@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all gmid layout extract figures plots unit signoff test conv flow leadin iref300 crossings bench clean
+.PHONY: all gmid layout extract figures plots unit signoff test conv flow leadin iref300 loopspread vint overload300 crossings bench clean
 
 KLAYOUT ?= klayout
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
@@ -60,14 +60,20 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The converter's run holds the long loop transients, so it starts first, in the background, and the
-# drawn cells' runs share the remaining cores.
+# drawn cells' runs share the remaining cores. signoff starts a configuration's runs in the order of
+# its rows, and the nine conversion runs come before the whole conversion in the specification's
+# table, so the converter gets ten slots: the whole conversion, which sets CI's length, then starts
+# at once instead of waiting for the first conversion run to end.
+OSTIUM_SLOTS ?= 10
+CELL_SLOTS ?= 1
+
 signoff: gmid layout extract
 	@mkdir -p build/logs
-	@( $(SIGNOFF) run signoff/ostium.toml -j 6 > build/logs/ostium.log 2>&1; echo $$? > build/logs/ostium.status ) & \
+	@( $(SIGNOFF) run signoff/ostium.toml -j $(OSTIUM_SLOTS) > build/logs/ostium.log 2>&1; echo $$? > build/logs/ostium.status ) & \
 	status=0; \
 	for config in $(filter-out signoff/ostium.toml,$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config -j 2 || status=1; \
+		$(SIGNOFF) run $$config -j $(CELL_SLOTS) || status=1; \
 	done; \
 	wait; \
 	echo "== $(SIGNOFF) run signoff/ostium.toml"; \
@@ -94,9 +100,26 @@ leadin: gmid layout extract
 iref300: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml iref --corner $(CORNER) --samples 300 --out build/sim/iref300
 
+# Ten mismatch samples of the transistor loop at 0 and +80 nA, and the model's spread on the same seeds.
+loopspread: gmid layout extract
+	$(SIGNOFF) sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n --out build/sim/loopspread
+	$(PYTHON) -m ostium.loopspread build/sim/loopspread/spec/conv | tee build/sim/loopspread/spread.txt
+	$(SIGNOFF) sim signoff/ostium.toml spread --corner tt --samples 10 --out build/sim/loopspread_model
+
+# An overload twice as large, which takes the integrator out of its band at tt and ss_cold too.
+overload300: gmid layout extract
+	$(SIGNOFF) sim signoff/ostium.toml overload --corner tt,ss_cold --at iin=-300n,300n --out build/sim/overload300
+
 crossings: gmid layout extract
 	$(SIGNOFF) sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0 --out build/sim/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv --corner ss_cold,ff_low,ss_bcs,ff_wcs --at iin=0 --out build/sim/crossings_conv
+
+# The loop at both ends of the electrode potential range (doc/review_runs.md), at every corner, at -80 and +80 nA.
+VINT_LOW ?= 1.1
+VINT_HIGH ?= 2.0
+
+vint: gmid layout extract
+	$(SIGNOFF) sim signoff/ostium.toml conv --corner tt,ss_cold,ff_hot --at vint=$(VINT_LOW),$(VINT_HIGH) --at iin=-80n,80n --out build/sim/vint
 
 # ONE BENCH
 bench: gmid layout extract

@@ -2,7 +2,8 @@ ostium comparator bench
 
 .param vdd=3.3 vddd=1.2
 .param vint=1.5
-.param inn_low=1.0 inn_high=2.0 band_near=0.04 band_far=0.18
+* The triangle's ends, inn_low and inn_high, are offsets from VINT, as are the bands.
+.param inn_low=-0.5 inn_high=0.5 band_near=0.04 band_far=0.18
 .param step_start=0 step_near_fall=0 step_beyond_fall=0 step_near_rise=0 step_beyond_rise=0
 
 .include ../blocks/comparator.spice
@@ -28,8 +29,8 @@ rint vstep inp 1k
 * INN FROM THE INTEGRATOR
 * 30 kOhm and 2.5 pF stand for the integrator's closed-loop output impedance. Each ramp runs at 2 mV/us
 * where its trip point can lie, |U| from 40 to 180 mV, and at 10 mV/us elsewhere.
-vout out_source 0 pwl(0 {inn_low} 20u {inn_low} 74u {vint+band_near} 144u {vint+band_far} 176u {inn_high}
-+ 230u {vint-band_near} 300u {vint-band_far} 332u {inn_low}) ac 1
+vout out_source 0 pwl(0 {vint+inn_low} 20u {vint+inn_low} 74u {vint+band_near} 144u {vint+band_far} 176u {vint+inn_high}
++ 230u {vint-band_near} 300u {vint-band_far} 332u {vint+inn_low}) ac 1
 rout out_source inn 30k
 cout inn 0 2.5p
 
@@ -79,8 +80,8 @@ let near_fall = u_fall + 0.03
 let beyond_fall = u_fall - 0.02
 let near_rise = u_rise - 0.03
 let beyond_rise = u_rise + 0.02
-alterparam inn_low = 1.5
-alterparam inn_high = 1.5
+alterparam inn_low = 0
+alterparam inn_high = 0
 alterparam band_near = 0
 alterparam band_far = 0
 alterparam step_start = 0.3

@@ -3,6 +3,7 @@ ostium iref bench: I+ and I- into SUM held at VINT, imbalance and gain
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
+.param vint=1.5
 .param dlevel=0
 
 .include ../blocks/bias.spice
@@ -21,13 +22,14 @@ xiotaload iota iota vdda vdda sg13_hv_pmos w=10u l=4u ng=10
 xicmpload icmp icmp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
 
 * DECISION AND SUMMING NODE
+* SUM is held at the electrode potential VINT, where the integrator holds it in the loop.
 vdecision decision 0 {dlevel*vddd}
 rdecision decision d 1k
 * STARTING GUESSES
 * Newton needs them on the nanoampere gate lines, and the level shifter latch follows D through alterparam and reset.
 .nodeset v(ibias)=1.85 v(xbias.gb)=0.85 v(xbias.gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
-.nodeset v(xswitch.shifta)={vdd*(1-dlevel)} v(xswitch.shiftb)={vdd*dlevel}
-vsum sumforce 0 1.5
+.nodeset v(xswitch.shifta)={vdd*(1-dlevel)} v(xswitch.shiftb)={vdd*dlevel} v(xswitch.dhigh)={vdd*dlevel} v(xswitch.dlow)={vdd*(1-dlevel)}
+vsum sumforce 0 {vint}
 rsum sumforce sum 1k
 
 * DEVICE UNDER TEST

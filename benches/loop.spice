@@ -9,9 +9,9 @@ rint vint_source vint 1k
 cint vint 0 10p
 
 * SENSOR
+* The loop driver adds the current source iin from CE into WE, constant or stepped.
 vce ce 0 {vint}
 csensor we ce 5n
-iin ce we dc {iin}
 
 * CLOCK
 * A run that restarts inside a cycle starts the pulse at the level and delay of that phase.

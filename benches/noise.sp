@@ -46,6 +46,11 @@ hsense sense 0 vsense 1
 .nodeset v(xcore.vcp)={vdd-2} v(xcore.ifeed)=1.3 v(xcore.gp)={vdd-1.3}
 .nodeset v(xcore.xswitch_pair.shifta)={vdd*(1-decision)} v(xcore.xswitch_pair.shiftb)={vdd*decision}
 
+* OPERATING POINT
+* As in benches/ota.sp: with the default gmin of 1e-12 S the operating point failed every gmin and source
+* step at VINT = 2.0 V at tt, and with 1e-15 S it converges.
+.option gmin=1e-15
+
 .control
 set num_threads=1
 alterparam decision=0

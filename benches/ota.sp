@@ -62,6 +62,12 @@ lfeed out sum 1e15
 vbreak fb out dc 0 ac 0
 ibreak 0 out dc 0 ac 0
 
+* OPERATING POINT
+* With the default gmin of 1e-12 S the operating point failed every gmin and source step at some VINT
+* (tt 1.95 to 2.05 V, ss_cold 1.7 V), and the transient op then stopped. With 1e-15 S it converged at every
+* VINT from 1.0 to 2.3 V in steps of 50 mV, with SUM - VINT the same to six digits wherever both converged.
+.option gmin=1e-15
+
 .save v(vint) i(vshort) v(sum_gm) v(out) v(fb) i(vbreak) i(vmid) v(out_low) v(out_mid) v(out_high) v(sum_low) v(sum_mid) v(sum_high)
 
 .control

@@ -3,6 +3,7 @@ ostium pulse bench: net charge per steered pulse into SUM held at VINT
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
+.param vint=1.5
 .param dstart=0
 .param background={dstart*vddd} pulse={(1-dstart)*vddd}
 
@@ -31,7 +32,8 @@ rdecision decision d 1k
 xcdecision d 0 cparasitic c=5f
 
 * SUMMING NODE
-vsum sumforce 0 1.5
+* Held at the electrode potential VINT, where the integrator holds it in the loop.
+vsum sumforce 0 {vint}
 rsum sumforce sum 1k
 
 * DEVICE UNDER TEST
@@ -42,7 +44,7 @@ xswitch vdda vddd 0 d sum sink source ibias vcp switch_pair
 
 * STARTING GUESSES
 .nodeset v(ibias)=1.85 v(xbias.gb)=0.85 v(xbias.gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
-.nodeset v(xswitch.shifta)={vdd*(1-dstart)} v(xswitch.shiftb)={vdd*dstart}
+.nodeset v(xswitch.shifta)={vdd*(1-dstart)} v(xswitch.shiftb)={vdd*dstart} v(xswitch.dhigh)={vdd*dstart} v(xswitch.dlow)={vdd*(1-dstart)}
 
 .option method=gear reltol=1e-4
 

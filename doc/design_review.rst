@@ -49,8 +49,8 @@ No limit of the specification was eased.
    * - R7
      - Starting SUM at VINT charges the 5 nF electrode by the OTA offset, 2.5 nA per mV in the first window.
      - costs accuracy
-     - Each transient deck finds SUM's equilibrium from a unity-gain copy of the integrator and starts there.
-     - benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), both 0.0000 nA at tt, recorded in doc/review_runs.md
+     - Each loop run first solves the instance's own integrator in unity gain, with a bench resistor from OUT to SUM and the OTA's current cancelled, and starts SUM there. The first design used a unity-gain copy of the integrator, whose own mismatch draw kept the loop benches from running samples.
+     - ostium/transient.py (find_equilibrium), benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), both 0.0000 nA at tt, recorded in doc/review_runs.md
    * - R8
      - R_ISO range ignored rhigh's temperature coefficient: 65 kOhm at ff_hot, 144 kOhm at ss_cold.
      - costs margin

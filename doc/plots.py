@@ -22,7 +22,15 @@ def parameters_from_log(path):
     return model.from_printed(model.read_figures(Path(path).read_text(), names, path))
 
 
-def transfer(parameters, out):
+def run_label(path):
+    """The run behind a bench log of signoff sim, as its output folder, bench and corner."""
+    parts = Path(path).parts
+    if len(parts) < 5 or parts[-4] != "spec":
+        raise ValueError(f"{path} is not a bench log under an output folder of signoff sim")
+    return f"{parts[-3]} bench at {parts[-2]}, run {Path(*parts[:-4])}"
+
+
+def transfer(parameters, out, run):
     applied = model.INL_INPUTS
     means = model.rebuilt(parameters, applied, model.INL_CONVERSIONS)
     slope, intercept, deviation = model.line(applied, means)
@@ -37,12 +45,14 @@ def transfer(parameters, out):
     right.set_title(f"INL {deviation * 1e9:.4f} nA", fontsize=9)
     for axes in (left, right):
         axes.grid(alpha=0.3)
+    figure.suptitle(f"model at the parameters of the {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "transfer.png")
-    print(f"transfer: gain error {(slope - 1) * 100:.4f} %, offset {intercept * 1e9:.4f} nA, INL {deviation * 1e9:.4f} nA")
+    print(f"transfer ({run}): gain error {(slope - 1) * 100:.4f} %, offset {intercept * 1e9:.4f} nA, "
+          f"INL {deviation * 1e9:.4f} nA")
 
 
-def toggles(parameters):
+def toggles(parameters, run):
     """Changes of D in one 2048-cycle window, hysteretic against a plain first-order loop."""
     plain = model.Parameters(**{**parameters.__dict__, "delta": 0.0, "offset": 0.0})
     for iin in PLAIN_INPUTS:
@@ -50,9 +60,8 @@ def toggles(parameters):
         for loop in (parameters, plain):
             bits = model.decisions(loop, iin, 2 * model.CONVERSION + 200)
             found = [item for item in reconstruct.reports(bits.tolist()) if isinstance(item, reconstruct.Window)][0]
-            window = bits[found.start:found.start + found.cycles]
-            counts.append(int(numpy.count_nonzero(window[1:] != window[:-1])))
-        print(f"toggles at {iin * 1e9:+.0f} nA: hysteretic {counts[0]}, plain {counts[1]}")
+            counts.append(model.toggles(bits, found))
+        print(f"toggles at {iin * 1e9:+.0f} nA ({run}): hysteretic {counts[0]}, plain {counts[1]}")
 
 
 def loop_traces(folder, out, cycles=12):
@@ -100,13 +109,15 @@ def main(argv=None):
     parser.add_argument("--model-log", required=True, help="output of the model bench at tt")
     parser.add_argument("--traces", required=True, help="folder of a loop run with OSTIUM_KEEP_TRACES set")
     parser.add_argument("--noise", required=True, help="folder of a noise bench run")
+    parser.add_argument("--model-run", help="the command of the model run, for the titles (default from the log's path)")
     parser.add_argument("--out", default="doc/figures")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     parameters = parameters_from_log(args.model_log)
-    transfer(parameters, out)
-    toggles(parameters)
+    run = args.model_run or run_label(args.model_log)
+    transfer(parameters, out, run)
+    toggles(parameters, run)
     loop_traces(args.traces, out)
     spectrum(args.noise, out)
     return 0

@@ -23,6 +23,14 @@ def compare(transistor_bits, model_bits):
     return transistor, found, abs(transistor.current() - found.current())
 
 
+def toggle_difference(transistor_bits, transistor, model_bits, found):
+    """Changes of D in each window, and their difference in percent of the transistors' count."""
+    counts = model.toggles(transistor_bits, transistor), model.toggles(model_bits, found)
+    if counts[0] == 0:
+        raise model.ModelError(f"D holds through the transistors' window from cycle {transistor.start}")
+    return counts[0], counts[1], 100 * abs(counts[1] - counts[0]) / counts[0]
+
+
 def same_decisions(transistor_bits, opening, model_bits):
     """Decisions from the opening on that the model makes as the transistors did, up to the first
     that differs."""
@@ -39,8 +47,11 @@ def opening_state(times, traces, bits, opening, delay):
     is the rising CLK edge that latches it less the comparator's delay."""
     instant = (opening - 1) * transient.CLOCK_PERIOD + transient.CLOCK_RISE - delay
     vint, out, we = (traces[:, transient.TRACES.index(name)] for name in ("v(vint)", "v(xdut.out)", "v(we)"))
+    held = 1
+    while held < opening and bits[opening - 1 - held] == bits[opening - 1]:
+        held += 1
     return model.State(u=float(numpy.interp(instant, times, out - vint)),
-                       electrode=float(numpy.interp(instant, times, we - vint)), d=bits[opening - 1])
+                       electrode=float(numpy.interp(instant, times, we - vint)), d=bits[opening - 1], held=held)
 
 
 def model_bits(parameters, iin, state):
@@ -70,7 +81,7 @@ def main(argv=None):
                 raise transient.SimulationError(f"{args.loop} holds {', '.join(saved['names'])}, not {', '.join(transient.TRACES)}")
             times, traces = saved["times"], saved["traces"]
         else:
-            loop = {"iin": iin_text, "vint": 1.5, "tclk": "4u", "sum0": 1.5}
+            loop = transient.loop_parameters(iin_text)
             times, traces, restarts, reruns, _ = transient.simulate(folder, CYCLES, loop, vddd, closed)
             numpy.savez(folder / "loop.npz", times=times, traces=traces, names=transient.TRACES)
             print(f"restarts = {restarts}")
@@ -87,6 +98,7 @@ def main(argv=None):
         state = opening_state(times, traces, bits, opening, parameters.delay)
         record = model_bits(parameters, iin, state)
         transistor, found, difference = compare(bits, record)
+        transistor_toggles, model_toggles, toggle_diff = toggle_difference(bits, transistor, record, found)
     except (OSError, KeyError, model.ModelError, transient.SimulationError, reconstruct.RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -102,6 +114,9 @@ def main(argv=None):
     print(f"transistor_na = {transistor.current() * 1e9:.4f}")
     print(f"model_na = {found.current() * 1e9:.4f}")
     print(f"diff_na = {difference * 1e9:.4f}")
+    print(f"transistor_toggles = {transistor_toggles}")
+    print(f"model_toggles = {model_toggles}")
+    print(f"toggle_diff_pct = {toggle_diff:.2f}")
     return 0
 
 

@@ -68,7 +68,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddd = float(os.environ["SIGNOFF_VDDD"])
     iin_text = os.environ.get("SIGNOFF_IIN", "0")
-    loop = {"iin": iin_text, "vint": 1.5, "tclk": "4u", "sum0": 1.5}
+    loop = transient.loop_parameters(iin_text)
 
     def closed(times, traces):
         try:

@@ -1,6 +1,7 @@
 """Long transients of the whole loop, run in segments that restart from the saved node voltages."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from ostium import reconstruct
+from ostium import model, reconstruct
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 4e-6
@@ -20,8 +21,12 @@ PIECE_CYCLES = 64
 BENCHES = {"conv": (400, 256), "conv_full": (2300, 2048), "power": (80, None)}
 POWER_WINDOW = (16, 80)
 DECISION_DELAY = 100e-9
-CINT = 2.5e-12
 CSENSOR = 5e-9
+VINT = "1.5"
+
+# The passives bench and the loop draw the capacitor's area mismatch apart in a mismatch sample.
+# 3 sigma of the difference of two draws of Cint's plate, 1 % over the root of 1662 um2 each.
+CAPACITANCE_UNCERTAINTY = 3 * math.sqrt(2) * 0.01 / math.sqrt(1662)
 TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)")
 
 # ngspice 45 evaluates OSDI devices at the last Newton iterate even after it rejects a time step,
@@ -46,9 +51,9 @@ ATTEMPTS = [
 RESTARTS = 400
 FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal", re.M)
 STOPPED = re.compile(r"Timestep too small")
+MISSING_NODE = re.compile(r"(IC|NODESET) on non-existent node", re.I)
 WORK = {"time_points": re.compile(r"^Transient timepoints = (\d+)", re.M),
         "simulator_seconds": re.compile(r"^Transient analysis time = ([0-9.]+)", re.M)}
-LOOP_ONLY = re.compile(r"^(sum_copy|vdda_copy|iota_copy|xcopy\.)")
 
 
 class SimulationError(RuntimeError):
@@ -84,7 +89,7 @@ def read_raw(path):
 def node_name(variable):
     match = re.fullmatch(r"v\((.+)\)", variable)
     name = match[1] if match else variable
-    if name == "time" or "#" in name or name.startswith("i(") or LOOP_ONLY.match(name):
+    if name == "time" or "#" in name or name.startswith("i("):
         return None
     return name
 
@@ -104,6 +109,71 @@ def clock(start):
     return {"clkfrom": 0, "clkto": "{vddd}", "clkdelay": f"{(CLOCK_RISE - phase) % CLOCK_PERIOD:.12g}"}
 
 
+def input_source(parameters, start, steps=None):
+    """The sensor current from absolute time `start` on: constant, or piecewise linear through the
+    (time, current) points of `steps`."""
+    if not steps:
+        return "iin ce we dc {iin}"
+    times = numpy.array([time for time, _ in steps], dtype=float)
+    values = numpy.array([value for _, value in steps], dtype=float)
+    if numpy.any(numpy.diff(times) <= 0):
+        raise SimulationError("the input's points must come in rising time")
+    points = [(0.0, float(numpy.interp(start, times, values)))]
+    points += [(time - start, value) for time, value in zip(times, values) if time > start]
+    return "iin ce we pwl(" + " ".join(f"{time:.12g} {value:.12g}" for time, value in points) + ")"
+
+
+def equilibrium_deck(parameters, steps=None):
+    """SUM with the integrator closed in unity gain through a bench resistor, on the instance itself,
+    so that a mismatch sample starts from its own OTA offset. The OTA would carry the input and the
+    reference current through that resistor, and SUM would sit 1 mV off per 40 nA, so a second
+    solution cancels the current that the first one found with a bench source on SUM. Only the
+    solution at t = 0 is read: the first step after it can stop with "timestep too small" (seen at
+    -80 nA), which leaves that solution as it was."""
+    values = parameters | clock(0.0) | {"sum0": parameters["vint"], "cancel": 0}
+    return "\n".join([
+        "* ostium loop equilibrium",
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f".option {ATTEMPTS[0]['options']}",
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT / "blocks/ostium.spice"}"',
+        ".param " + " ".join(f"{name}={value}" for name, value in values.items()),
+        f'.include "{ROOT / "benches/loop.spice"}"',
+        input_source(parameters, 0.0, steps),
+        f'.include "{ROOT / "benches/loop_latches.spice"}"',
+        "vfeedback xdut.out feedback 0",
+        "rfeedback feedback xdut.sum 1k",
+        "icancel 0 xdut.sum dc {cancel}",
+        ".control", "set num_threads=1",
+        "tran 1n 2n",
+        "let first = i(vfeedback)[0]",
+        "alterparam cancel=$&first", "reset",
+        "tran 1n 2n",
+        "let sum_start = v(xdut.sum)[0]",
+        "let feedback_na = 1e9*i(vfeedback)[0]",
+        'echo "sum_start = $&sum_start"', 'echo "feedback_na = $&feedback_na"', ".endc", ".end"]) + "\n"
+
+
+def find_equilibrium(folder, parameters, steps=None):
+    """SUM's starting voltage from the equilibrium deck."""
+    deck = folder / "equilibrium.sp"
+    deck.write_text(equilibrium_deck(parameters, steps))
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    try:
+        figures = model.read_figures(text, ("sum_start", "feedback_na"), log)
+    except model.ModelError as error:
+        raise SimulationError(f"no equilibrium of SUM: {error}")
+    if (FAILURE.search(text) and not STOPPED.search(text)) or MISSING_NODE.search(text):
+        raise SimulationError(f"no equilibrium of SUM; see {log}")
+    if abs(figures["feedback_na"]) > 0.5 or abs(figures["sum_start"] - float(parameters["vint"])) > 0.1:
+        raise SimulationError(f"SUM's equilibrium {figures['sum_start']} V with {figures['feedback_na']} nA "
+                              f"left in the OTA is no equilibrium; see {log}")
+    return figures["sum_start"]
+
+
 def clear_of_edges(times):
     """Points at least 10 ns away from both clock edges."""
     phase = numpy.mod(times, CLOCK_PERIOD)
@@ -113,7 +183,7 @@ def clear_of_edges(times):
     return ~near
 
 
-def piece_deck(first, state, start, stop, attempt, parameters):
+def piece_deck(first, state, start, stop, attempt, parameters, steps=None):
     step = f"tran 4u {stop - start:.12g} 0 {attempt['tmax']}"
     values = parameters | clock(start)
     lines = [
@@ -124,22 +194,23 @@ def piece_deck(first, state, start, stop, attempt, parameters):
         f'.include "{ROOT / "blocks/ostium.spice"}"',
         ".param " + " ".join(f"{name}={value}" for name, value in values.items()),
         f'.include "{ROOT / "benches/loop.spice"}"',
+        input_source(parameters, start, steps),
     ]
     if first:
-        lines += [f'.include "{ROOT / "benches/loop_start.spice"}"', ".control", "set num_threads=1",
-                  "tran 1n 2n", "let sum_start = v(sum_copy)[0]", 'echo "sum_start = $&sum_start"',
-                  "alterparam sum0=$&sum_start", "reset"]
+        lines += [f'.include "{ROOT / "benches/loop_latches.spice"}"',
+                  f'.include "{ROOT / "benches/loop_start.spice"}"', ".control", "set num_threads=1"]
     else:
         lines += [state, ".control", "set num_threads=1"]
     lines += [step, "write piece.raw", "rusage totiter tranpoints tranit trantime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE_CYCLES):
+def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE_CYCLES, steps=None):
     """Time and the TRACES over the run, the number of restarts, and the number of stretches run
     again after a latch flip. The run ends early once `finished(time, traces)` is true at the end
-    of a piece."""
+    of a piece. `steps` gives a piecewise linear input in place of the constant {iin}."""
     end = cycles * CLOCK_PERIOD
+    parameters = parameters | {"sum0": find_equilibrium(folder, parameters, steps)}
     pieces, start, state, level = [], 0.0, "", 0
     restarts = reruns = 0
     rerun_until = None
@@ -156,10 +227,12 @@ def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE
         log = deck.with_suffix(".log")
         raw = folder / "piece.raw"
         raw.unlink(missing_ok=True)
-        deck.write_text(piece_deck(start == 0, state, start, stop, ATTEMPTS[level], parameters))
+        deck.write_text(piece_deck(start == 0, state, start, stop, ATTEMPTS[level], parameters, steps))
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
+        if MISSING_NODE.search(text):
+            raise SimulationError(f"an .ic or .nodeset names a node that the netlist lacks; see {log}")
         if not raw.exists() or (FAILURE.search(text) and not STOPPED.search(text)) or done.returncode not in (0, 1):
             raise SimulationError(f"ngspice failed without a result; see {log}")
         names, values = read_raw(raw)
@@ -275,12 +348,37 @@ def report_run(done, restarts, reruns, work, minutes, stray):
     return not len(stray)
 
 
-def balance_current(found, vint, out, we):
-    """The window's current with the charge left on Cint and the electrode added back, so that it
-    carries no window error; a measure of the simulator's charge accuracy, not of the converter."""
+def loop_parameters(iin):
+    """Parameters of the loop deck at the electrode potential of the run."""
+    return {"iin": iin, "vint": os.environ.get("SIGNOFF_VINT", VINT), "tclk": "4u"}
+
+
+def capacitances(folder):
+    """Cint and the capacitance from SUM to every node but OUT, measured by the passives bench on
+    the netlist and corner of the run."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        figures = model.run_bench(folder / "passives", "passives", header, netlist)
+    except KeyError as error:
+        raise SimulationError(f"{error.args[0]} is not set")
+    except model.ModelError as error:
+        raise SimulationError(str(error))
+    return figures["c_int_pf"] * 1e-12, figures["c_sum_pf"] * 1e-12
+
+
+def balance_current(found, samples, c_int, c_sum):
+    """The window's current with the charge left on Cint, on the capacitance at SUM and on the
+    electrode added back, so that it carries no window error, and the bound that the capacitances'
+    uncertainty leaves on it. `samples` holds vint, out, we and sum once a cycle. The figure measures
+    the simulator's charge accuracy, not the converter."""
+    vint, out, we, summing = samples
     first, last = found.start, found.start + found.cycles
-    charge = CINT * ((vint[last] - out[last]) - (vint[first] - out[first])) + CSENSOR * (we[last] - we[first])
-    return found.current() + charge / (found.cycles * CLOCK_PERIOD)
+    span = found.cycles * CLOCK_PERIOD
+    integrator = c_int * ((summing[last] - out[last]) - (summing[first] - out[first]))
+    node = c_sum * ((summing[last] - vint[last]) - (summing[first] - vint[first]))
+    electrode = CSENSOR * (we[last] - we[first])
+    bound = CAPACITANCE_UNCERTAINTY * (abs(integrator) + abs(node)) / span
+    return found.current() + (integrator + node + electrode) / span, bound
 
 
 def main(argv=None):
@@ -298,7 +396,7 @@ def main(argv=None):
     cycles = args.cycles or cycles + max(0, max(args.lead_in, args.late_lead_in or 0) - 64)
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     iin = os.environ.get("SIGNOFF_IIN", "0")
-    parameters = {"iin": iin, "vint": 1.5, "tclk": "4u", "sum0": 1.5}
+    parameters = loop_parameters(iin)
     if args.options:
         ATTEMPTS[0] = ATTEMPTS[0] | {"options": args.options}
     if args.tmax:
@@ -316,7 +414,7 @@ def main(argv=None):
         return 1
     minutes = (time.monotonic() - started) / 60
     done = cycles_done(times)
-    d, supply, vint, out, we, _ = (traces[:, column] for column in range(len(TRACES)))
+    d, supply, vint, out, we, summing = (traces[:, column] for column in range(len(TRACES)))
     stray = stray_changes(times, d, vddd)
     levels = cycle_values(times, d, done)
     (folder / "d_record.txt").write_text("time v(d)\n" + "".join(
@@ -330,25 +428,31 @@ def main(argv=None):
         print(f"vdda_current_ua = {current * 1e6:.4f}")
         print(f"analog_uw = {current * vdd * 1e6:.4f}")
         return 0
-    samples = [cycle_values(times, trace, done) for trace in (vint, out, we)]
+    samples = [cycle_values(times, trace, done) for trace in (vint, out, we, summing)]
     applied = reconstruct.spice_number(iin)
     try:
         bits = reconstruct.to_bits(levels, vddd)
         found = reconstruct.window(bits, args.lead_in, window)
         late = reconstruct.window(bits, args.late_lead_in, window) if args.late_lead_in else None
-    except reconstruct.RecordError as error:
+        c_int, c_sum = capacitances(folder)
+    except (reconstruct.RecordError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    balance, bound = balance_current(found, samples, c_int, c_sum)
+    print(f"c_int_pf = {c_int * 1e12:.5f}")
+    print(f"c_sum_pf = {c_sum * 1e12:.5f}")
     print(f"window_start = {found.start}")
     print(f"window_cycles = {found.cycles}")
     print(f"sum_d = {found.sum_d}")
     print(f"iin_rebuilt_na = {found.current() * 1e9:.4f}")
-    print(f"iin_balance_na = {balance_current(found, *samples) * 1e9:.4f}")
+    print(f"iin_balance_na = {balance * 1e9:.4f}")
+    print(f"balance_bound_na = {bound * 1e9:.5f}")
     print(f"error_na = {abs(found.current() - applied) * 1e9:.4f}")
     if late:
+        late_balance, _ = balance_current(late, samples, c_int, c_sum)
         print(f"late_window_start = {late.start}")
         print(f"iin_rebuilt_late_na = {late.current() * 1e9:.4f}")
-        print(f"iin_balance_late_na = {balance_current(late, *samples) * 1e9:.4f}")
+        print(f"iin_balance_late_na = {late_balance * 1e9:.4f}")
         print(f"lead_in_difference_na = {abs(late.current() - found.current()) * 1e9:.4f}")
     return 0
 

@@ -34,6 +34,29 @@ def test_unclosed_model_window_fails():
         agreement.compare([0] * 64 + pattern("11110", 60), [0] + [1] * 300)
 
 
+# TOGGLES
+def test_toggle_counts_in_both_orders():
+    four, three = [0] * 64 + pattern("11110", 60), [0] + pattern("1110", 100)
+    opened, closed, _ = agreement.compare(four, three)
+    assert agreement.toggle_difference(four, opened, three, closed) == (103, 127, pytest.approx(100 * 24 / 103))
+    three, four = [0] * 64 + pattern("1110", 100), [0] + pattern("11110", 60)
+    opened, closed, _ = agreement.compare(three, four)
+    assert agreement.toggle_difference(three, opened, four, closed) == (127, 103, pytest.approx(100 * 24 / 127))
+
+
+def test_equal_toggles_agree():
+    transistor = [1] * 70 + pattern("1100", 80)
+    record = [0] + pattern("1100", 80)
+    opened, closed, _ = agreement.compare(transistor, record)
+    assert agreement.toggle_difference(transistor, opened, record, closed) == (127, 127, 0)
+
+
+def test_window_without_toggles_fails():
+    with pytest.raises(model.ModelError):
+        agreement.toggle_difference([1] * 300, reconstruct.Window(64, 256, 256), [0] + pattern("1100", 80),
+                                    reconstruct.Window(1, 256, 0))
+
+
 def test_same_decisions_up_to_the_first_difference():
     transistor = [0, 0, 0, 1, 1, 0, 1, 1, 0]
     assert agreement.same_decisions(transistor, 3, [0, 1, 1, 0, 1, 0, 0]) == 4
@@ -53,7 +76,9 @@ def test_state_at_the_comparator_instant():
     instant = 3 * 4e-6 + 1e-6 - 300e-9
     assert state.u == pytest.approx(1e3 * instant)
     assert state.electrode == pytest.approx(-1e2 * instant)
-    assert state.d == 0
+    assert state.d == 0 and state.held == 2
+    assert agreement.opening_state(times, traces, bits, 2, 300e-9).held == 2
+    assert agreement.opening_state(times, traces, [0, 1, 1, 1, 0, 1], 5, 300e-9).held == 1
 
 
 def test_model_record_leads_with_the_previous_decision():

@@ -74,6 +74,62 @@ def test_swapped_comparator_sign_fails(monkeypatch):
     assert window_error(IDEAL, 75e-9) > 10 * COUNT
 
 
+# PULSE CHARGE
+# Over a window that opens and closes just past the same trip point, the charge balance gives the
+# applied current plus the charge of the window's pulses over its length, within one integrator step.
+# Every period of D holds one high and one low pulse.
+def charge_shift(parameters, iin, cycles=4000):
+    bits = model.decisions(parameters, iin, cycles + 200).tolist()
+    found = reconstruct.window(bits, 64, cycles)
+    inside = bits[found.start:found.start + found.cycles]
+    periods = len(reconstruct.rising_edges(inside, 0)) + 1
+    return found.current() - iin, periods / (found.cycles * model.CLOCK_PERIOD), inside
+
+
+@pytest.mark.parametrize("iin", [-75e-9, 0.0, 30e-9, 75e-9])
+def test_pulse_charge_shifts_the_current(iin):
+    charge = 50e-15
+    shift, rate, _ = charge_shift(dataclasses.replace(IDEAL, sink_charge=(charge,) * 4, source_charge=(charge,) * 4), iin)
+    assert shift == pytest.approx(charge * rate, abs=(125e-9 + abs(iin)) / 4000)
+    assert charge * rate > 1e-9
+
+
+def test_charge_out_of_sum_lowers_the_current():
+    charge = -50e-15
+    shift, rate, _ = charge_shift(dataclasses.replace(IDEAL, sink_charge=(charge,) * 4, source_charge=(charge,) * 4), 10e-9)
+    assert shift == pytest.approx(charge * rate, abs=0.05e-9)
+
+
+# At +75 nA every low pulse lasts one cycle and every high one four or five, so each period carries
+# the one-cycle source pulse's charge; at -75 nA the same holds for the one-cycle sink pulse.
+@pytest.mark.parametrize("iin, short, sink, source", [
+    (75e-9, 0, (10e-15,) * 4, (40e-15, 10e-15, 10e-15, 10e-15)),
+    (-75e-9, 1, (40e-15, 10e-15, 10e-15, 10e-15), (10e-15,) * 4),
+])
+def test_one_cycle_pulses_carry_their_own_charge(iin, short, sink, source):
+    shift, rate, inside = charge_shift(dataclasses.replace(IDEAL, sink_charge=sink, source_charge=source), iin)
+    runs = [len(run) for run in "".join(map(str, inside)).split(str(1 - short)) if run]
+    assert set(runs) == {1}
+    assert shift == pytest.approx(40e-15 * rate, abs=0.05e-9)
+
+
+def test_edge_charges_give_back_the_bench_pulse():
+    parameters = dataclasses.replace(IDEAL, sink_charge=(-0.18e-15, -0.16e-15, -0.14e-15, -0.15e-15),
+                                     source_charge=(-0.11e-15, -0.14e-15, -0.15e-15, -0.15e-15))
+    for cycles, sink, source in zip(model.PULSE_CYCLES, parameters.sink_charge, parameters.source_charge):
+        assert model.edge_charge(parameters, False, 100) + model.edge_charge(parameters, True, cycles) == pytest.approx(sink, abs=1e-21)
+        assert model.edge_charge(parameters, True, 100) + model.edge_charge(parameters, False, cycles) == pytest.approx(source, abs=1e-21)
+    assert model.edge_charge(parameters, True, 3) == pytest.approx((-0.16e-15 * 2 - 0.14e-15) / 3 + 0.075e-15, abs=1e-21)
+
+
+def test_swapped_pulse_charge_sign_fails(monkeypatch):
+    edge_charge = model.edge_charge
+    monkeypatch.setattr(model, "edge_charge", lambda *arguments: -edge_charge(*arguments))
+    charge = 50e-15
+    shift, rate, _ = charge_shift(dataclasses.replace(IDEAL, sink_charge=(charge,) * 4, source_charge=(charge,) * 4), 0.0)
+    assert abs(shift - charge * rate) > 1e-9
+
+
 # OVER-RANGE
 @pytest.mark.parametrize("iin", [-300e-9, -130e-9, -126e-9, 126e-9, 130e-9, 300e-9])
 def test_over_range_has_sign_and_no_window(iin):
@@ -102,6 +158,18 @@ def test_figures_read():
 def test_bad_log_is_an_error(log, names):
     with pytest.raises(ModelError):
         model.read_figures(open(f"{CASES}/{log}").read(), names)
+
+
+def test_pulse_figures_read():
+    figures = model.read_figures(open(f"{CASES}/model_pulse.log").read(), model.BENCHES["pulse"][1])
+    assert figures["charge_err_fc_sink_1"] == -0.175 and figures["charge_err_fc_source_8"] == -0.157
+    assert len(figures) == 8
+
+
+@pytest.mark.parametrize("log", ["model_pulse_missing.log", "model_pulse_garbled.log"])
+def test_bad_pulse_log_is_an_error(log):
+    with pytest.raises(ModelError):
+        model.read_figures(open(f"{CASES}/{log}").read(), model.BENCHES["pulse"][1])
 
 
 def test_figure_printed_twice_is_an_error():
@@ -135,8 +203,112 @@ def test_adapted_deck(tmp_path):
 
 def test_printed_parameters_read_back():
     parameters = model.Parameters(i_plus=125.5e-9, i_minus=124.5e-9, delta=0.11, offset=-1e-4, gain=2.8e4,
-                                  gm=4e-5, r_iso=1.01e5, c_int=2.5e-12, c_sum=2.1e-12, ota_offset=-2e-5,
-                                  noise_density=1.1e-12, delay=3.8e-7)
+                                  gm=4e-5, r_iso=1.01e5, c_int=2.5e-12, c_sum=2.1e-12, c_out=6.6e-14,
+                                  ota_offset=-2e-5, ota_even=-5.7e-10,
+                                  noise_density=1.1e-12, delay=3.8e-7, sink_charge=(-1.8e-16, -1.6e-16, -1.4e-16, -1.3e-16),
+                                  source_charge=(-1.1e-16, -1.4e-16, -1.5e-16, 4.1e-16))
     again = model.from_printed(model.printed(parameters))
     for name, value in parameters.__dict__.items():
-        assert getattr(again, name) == pytest.approx(value, rel=1e-12)
+        assert getattr(again, name) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+def test_passives_figures_read():
+    figures = model.read_figures(open(f"{CASES}/model_passives.log").read(), model.BENCHES["passives"][1])
+    assert figures["c_out_pf"] == 6.583305e-02 and figures["ota_even_na"] == -5.66949e-01
+    assert (figures["ramp_delay_fall_ns"], figures["ramp_delay_rise_ns"]) == (481.405, 498.5225)
+
+
+@pytest.mark.parametrize("log", ["model_passives_missing.log", "model_passives_garbled.log"])
+def test_bad_passives_log_is_an_error(log):
+    with pytest.raises(ModelError):
+        model.read_figures(open(f"{CASES}/{log}").read(), model.BENCHES["passives"][1])
+
+
+def test_printed_figures_without_the_out_load_fail():
+    figures = model.printed(NEAR_TYPICAL)
+    del figures["c_out_pf"]
+    with pytest.raises(KeyError):
+        model.from_printed(figures)
+
+
+# LOAD AT OUT
+# With the electrode held and D held high, SUM settles where the OTA carries the ramp of Cint and
+# OUT's load, so the sink splits between Cint and R_ISO and OUT ramps at
+# i / (c_int + (c_int + c_out) / (gm r_iso)).
+def ramp_rate(c_out):
+    parameters = dataclasses.replace(IDEAL, gm=40e-6, c_out=c_out, delta=10.0, c_sensor=1.0)
+    start = model.State(u=0.0, electrode=0.0, d=1)
+    _, early = model.trajectory(parameters, 0.0, 10, start)
+    _, late = model.trajectory(parameters, 0.0, 20, start)
+    return (late[2, 0] - early[2, 0]) / (10 * model.CLOCK_PERIOD)
+
+
+@pytest.mark.parametrize("c_out", [0.0, 0.5e-12])
+def test_out_load_slows_the_ramp(c_out):
+    assert ramp_rate(c_out) == pytest.approx(125e-9 / (2.5e-12 + (2.5e-12 + c_out) / 4), rel=1e-6)
+
+
+def test_out_load_ratio():
+    assert ramp_rate(0.5e-12) / ramp_rate(0.0) == pytest.approx(3.125 / 3.25, rel=1e-6)
+
+
+# OTA EVEN TERM
+def test_working_offset_scales_with_the_swing():
+    parameters = dataclasses.replace(IDEAL, gm=40e-6, r_iso=1e12, i_plus=200e-9, i_minus=200e-9,
+                                     ota_offset=-20e-6, ota_even=-0.5e-9)
+    assert model.working_offset(parameters) == pytest.approx(-20e-6 - 4 * 0.5e-9 / 40e-6, rel=1e-6)
+    assert model.working_offset(dataclasses.replace(parameters, ota_even=0.5e-9)) == pytest.approx(30e-6, rel=1e-6)
+
+
+def test_even_term_moves_the_loop_as_an_offset():
+    quiet = dataclasses.replace(NEAR_TYPICAL, noise_density=0, ota_even=-0.6e-9)
+    shifted = dataclasses.replace(quiet, ota_even=0.0, ota_offset=model.working_offset(quiet))
+    assert model.working_offset(quiet) < quiet.ota_offset - 10e-6
+    _, first = model.trajectory(quiet, 0.0, 300)
+    _, second = model.trajectory(shifted, 0.0, 300)
+    assert first == pytest.approx(second, abs=1e-12)
+    _, plain = model.trajectory(dataclasses.replace(quiet, ota_even=0.0), 0.0, 300)
+    assert abs(plain[0, 0] - first[0, 0]) > 5e-6
+
+
+# RAMP DELAY
+def test_ramp_delay_is_the_mean_of_both_edges():
+    assert model.ramp_delay(480e-9, 500e-9) == pytest.approx(490e-9, rel=1e-12)
+    assert model.ramp_delay(500e-9, 300e-9) == pytest.approx(400e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("fall, rise", [(-20e-9, 500e-9), (480e-9, 0.0), (480e-9, 2.5e-6), (math.nan, 480e-9)])
+def test_ramp_delay_out_of_place_fails(fall, rise):
+    with pytest.raises(ModelError):
+        model.ramp_delay(fall, rise)
+
+
+# SPREAD
+def test_spread_leaves_out_the_pulse_bench(monkeypatch, tmp_path):
+    run = []
+    passives = model.read_figures(open(f"{CASES}/model_passives.log").read(), model.BENCHES["passives"][1])
+    canned = {"iref": {"iplus_na": 125.0, "iminus_na": 125.0}, "cmp": {"delta_mv": 109.4, "offset_mv": -0.09},
+              "ota": {"offset_mv": -0.02, "gain_db": 89.0, "gm_us": 39.5}, "passives": passives, "noise": {},
+              "pulse": {name: 0.5 for name in model.BENCHES["pulse"][1]}}
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(model, "run_bench", lambda folder, name, header, netlist: run.append(name) or canned[name])
+    monkeypatch.setattr(model, "window_noise", lambda folder: 8e-12)
+    spread = model.measure(tmp_path, pulse_charge=False)
+    assert "pulse" not in run and spread.sink_charge == (0.0,) * 4 and spread.source_charge == (0.0,) * 4
+    full = model.measure(tmp_path)
+    assert run.count("pulse") == 1 and full.sink_charge == (0.5e-15,) * 4
+    assert full.c_out == pytest.approx(65.83305e-15) and full.delay == spread.delay
+
+
+# TOGGLES
+def test_toggles_in_a_window():
+    bits = [0] * 64 + [int(bit) for bit in "11110" * 60]
+    assert model.toggles(bits, reconstruct.window(bits, 64, 256)) == 103
+    assert model.toggles(bits, reconstruct.Window(65, 6, 0)) == 2
+
+
+@pytest.mark.parametrize("window", [reconstruct.Window(10, 0, 0), reconstruct.Window(10, 1, 0), reconstruct.Window(90, 20, 0)])
+def test_empty_or_short_window_fails(window):
+    with pytest.raises(ModelError):
+        model.toggles([0, 1] * 50, window)

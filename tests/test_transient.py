@@ -40,9 +40,9 @@ def test_edges_are_not_restart_points():
 
 
 # SAVED STATE
-def test_initial_conditions_skip_internal_and_copy_nodes():
-    names = ["time", "v(xdut.out)", "v(n.xdut.xm.nsg13_hv_nmos#gi)", "v(sum_copy)", "i(vdda)", "v(d)"]
-    text = transient.initial_conditions(names, [1e-6, 1.25, 0.7, 1.5, -6e-6, 1.2])
+def test_initial_conditions_skip_internal_nodes_and_currents():
+    names = ["time", "v(xdut.out)", "v(n.xdut.xm.nsg13_hv_nmos#gi)", "i(vdda)", "v(d)"]
+    text = transient.initial_conditions(names, [1e-6, 1.25, 0.7, -6e-6, 1.2])
     assert text == ".ic v(xdut.out)=1.25 v(d)=1.2"
 
 
@@ -113,23 +113,136 @@ def test_crossing_is_interpolated_at_half_supply():
 
 
 # CHARGE BALANCE
+def flat(cycles, value=1.5):
+    return numpy.full(cycles + 1, value)
+
+
 def test_balance_adds_back_the_charge_left_on_cint():
     found = transient.reconstruct.Window(start=2, cycles=4, sum_d=2)
-    vint = numpy.full(8, 1.5)
-    out = numpy.full(8, 1.5)
+    out = flat(8)
     out[6] = 1.5 - 0.1
-    we = numpy.full(8, 1.5)
-    current = transient.balance_current(found, vint, out, we)
+    current, _ = transient.balance_current(found, (flat(8), out, flat(8), flat(8)), 2.5e-12, 2e-12)
     assert current == pytest.approx(125e-9 * 2 / 4 + 2.5e-12 * 0.1 / 16e-6)
 
 
 def test_balance_adds_back_the_charge_left_on_the_electrode():
     found = transient.reconstruct.Window(start=0, cycles=4, sum_d=-4)
-    vint = numpy.full(5, 1.5)
-    we = numpy.full(5, 1.5)
+    we = flat(4)
     we[4] = 1.5 + 1e-6
-    current = transient.balance_current(found, vint, vint.copy(), we)
+    current, _ = transient.balance_current(found, (flat(4), flat(4), we, flat(4)), 2.5e-12, 2e-12)
     assert current == pytest.approx(-125e-9 + 5e-9 * 1e-6 / 16e-6)
+
+
+def test_balance_adds_back_the_charge_on_the_summing_node():
+    # SUM and OUT rise together by 1 mV, so Cint keeps its charge and only the SUM node takes one.
+    found = transient.reconstruct.Window(start=0, cycles=4, sum_d=0)
+    summing, out = flat(4), flat(4)
+    summing[4] += 1e-3
+    out[4] += 1e-3
+    current, _ = transient.balance_current(found, (flat(4), out, flat(4), summing), 2.5e-12, 2e-12)
+    assert current == pytest.approx(2e-12 * 1e-3 / 16e-6)
+
+
+def test_corner_cint_recovers_a_current_that_the_nominal_value_misses():
+    # ss_cold: Cint 2.752 pF, and the integrator 0.2 V further on at the window's close.
+    cycles = 256
+    found = transient.reconstruct.Window(start=0, cycles=cycles, sum_d=0)
+    span = cycles * transient.CLOCK_PERIOD
+    out = flat(cycles)
+    out[cycles] -= 0.2
+    true = 2.752e-12 * 0.2 / span
+    samples = (flat(cycles), out, flat(cycles), flat(cycles))
+    measured, bound = transient.balance_current(found, samples, 2.752e-12, 2.31e-12)
+    nominal, _ = transient.balance_current(found, samples, 2.5e-12, 2.31e-12)
+    assert abs(measured - true) < 0.005e-9
+    assert abs(nominal - true) > 0.005e-9
+    assert 0 < bound < 0.012e-9
+
+
+def test_balance_bound_follows_the_charge_on_cint_in_either_direction():
+    found = transient.reconstruct.Window(start=0, cycles=4, sum_d=0)
+    rising, falling = flat(4), flat(4)
+    rising[4] += 0.3
+    falling[4] -= 0.1
+    _, high = transient.balance_current(found, (flat(4), rising, flat(4), flat(4)), 2.5e-12, 2e-12)
+    _, low = transient.balance_current(found, (flat(4), falling, flat(4), flat(4)), 2.5e-12, 2e-12)
+    assert high == pytest.approx(3 * low)
+
+
+# STEPPED INPUT
+def test_constant_input_uses_the_deck_parameter():
+    assert transient.input_source({"iin": "80n"}, 0.0) == "iin ce we dc {iin}"
+
+
+def test_stepped_input_continues_from_the_piece_start():
+    steps = [(0.0, 50e-9), (100e-6, 50e-9), (100.1e-6, 150e-9), (900e-6, 150e-9), (900.1e-6, 50e-9)]
+    line = transient.input_source({}, 400e-6, steps)
+    words = line.removeprefix("iin ce we pwl(").removesuffix(")").split()
+    points = list(zip(map(float, words[0::2]), map(float, words[1::2])))
+    assert points[0] == (0.0, pytest.approx(150e-9))
+    assert points[1] == (pytest.approx(500e-6), pytest.approx(150e-9))
+    assert points[2] == (pytest.approx(500.1e-6), pytest.approx(50e-9))
+    assert len(points) == 3
+
+
+def test_stepped_input_between_points_is_interpolated():
+    line = transient.input_source({}, 50e-9, [(0.0, 0.0), (100e-9, 100e-9)])
+    assert line == "iin ce we pwl(0 5e-08 5e-08 1e-07)"
+
+
+def test_stepped_input_out_of_order_fails():
+    with pytest.raises(SimulationError):
+        transient.input_source({}, 0.0, [(0.0, 0.0), (1e-6, 1e-9), (1e-6, 2e-9)])
+
+
+# EQUILIBRIUM
+def fake_equilibrium(log_text):
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log_text)
+        return subprocess.CompletedProcess(command, 0)
+    return run
+
+
+@pytest.fixture
+def spice_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_equilibrium_deck_closes_the_loop_on_the_instance(spice_environment):
+    deck = transient.equilibrium_deck({"iin": "0", "vint": "1.5", "tclk": "4u"})
+    assert "rfeedback feedback xdut.sum 1k" in deck and "vfeedback xdut.out feedback 0" in deck
+    assert "xcopy" not in deck and "loop_start" not in deck and "loop_latches" in deck
+
+
+def test_equilibrium_is_read_from_its_log(tmp_path, monkeypatch, spice_environment):
+    monkeypatch.setattr(transient.subprocess, "run", fake_equilibrium("sum_start = 1.50213\nfeedback_na = 0.0004\n"))
+    assert transient.find_equilibrium(tmp_path, {"iin": "0", "vint": "1.5"}) == pytest.approx(1.50213)
+
+
+def test_equilibrium_with_current_left_in_the_ota_fails(tmp_path, monkeypatch, spice_environment):
+    monkeypatch.setattr(transient.subprocess, "run", fake_equilibrium("sum_start = 1.4989\nfeedback_na = -45.1\n"))
+    with pytest.raises(SimulationError, match="no equilibrium"):
+        transient.find_equilibrium(tmp_path, {"iin": "80n", "vint": "1.5"})
+
+
+def test_equilibrium_stopped_after_its_first_solution_is_read(tmp_path, monkeypatch, spice_environment):
+    text = "sum_start = 1.49998\nfeedback_na = 0.0004\ndoAnalyses: TRAN:  Timestep too small; time = 2.7e-13\n"
+    monkeypatch.setattr(transient.subprocess, "run", fake_equilibrium(text))
+    assert transient.find_equilibrium(tmp_path, {"iin": "-80n", "vint": "1.5"}) == pytest.approx(1.49998)
+
+
+def test_equilibrium_without_a_figure_fails(tmp_path, monkeypatch, spice_environment):
+    monkeypatch.setattr(transient.subprocess, "run", fake_equilibrium("Error: incomplete or empty netlist\n"))
+    with pytest.raises(SimulationError):
+        transient.find_equilibrium(tmp_path, {"iin": "0", "vint": "1.5"})
+
+
+def test_equilibrium_with_an_ignored_initial_condition_fails(tmp_path, monkeypatch, spice_environment):
+    text = "Warning : IC on non-existent node - xdut.xff.net5, ignored\nsum_start = 1.5\nfeedback_na = 0\n"
+    monkeypatch.setattr(transient.subprocess, "run", fake_equilibrium(text))
+    with pytest.raises(SimulationError):
+        transient.find_equilibrium(tmp_path, {"iin": "0", "vint": "1.5"})
 
 
 # LATCH FLIP RERUN
@@ -142,9 +255,13 @@ class FakeNgspice:
         self.flips = flips
         self.calls = []
         self.start = 0.0
+        self.log = ""
 
     def __call__(self, command, cwd, stdout, stderr):
         deck = (cwd / command[-1]).read_text()
+        if deck.startswith("* ostium loop equilibrium"):
+            stdout.write("sum_start = 1.5\nfeedback_na = 0\n")
+            return subprocess.CompletedProcess(command, 0)
         duration = re.search(r"^tran 4u (\S+) 0 \S+$", deck, re.M)[1]
         options = re.search(r"^\.option (.+)$", deck, re.M)[1]
         times = numpy.linspace(0.0, float(duration), 2001)
@@ -156,6 +273,7 @@ class FakeNgspice:
                                    numpy.full_like(times, 1.4), numpy.full_like(times, 1.5), numpy.full_like(times, 1.5)])
         raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)"], rows.tolist())
         self.calls.append((self.start, float(duration), options))
+        stdout.write(self.log)
         return subprocess.CompletedProcess(command, 0)
 
 
@@ -166,12 +284,12 @@ def test_flipped_stretch_is_run_again_with_a_tighter_attempt(tmp_path, monkeypat
     monkeypatch.setattr(transient.subprocess, "run", fake)
     original = transient.piece_deck
 
-    def deck(first, state, start, stop, attempt, parameters):
+    def deck(first, state, start, stop, attempt, parameters, steps=None):
         fake.start = start
-        return original(first, state, start, stop, attempt, parameters)
+        return original(first, state, start, stop, attempt, parameters, steps)
 
     monkeypatch.setattr(transient, "piece_deck", deck)
-    times, traces, restarts, reruns, work = transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
+    times, traces, restarts, reruns, work = transient.simulate(tmp_path, 8, {"iin": 0, "vint": "1.5"}, 1.2, piece_cycles=8)
     assert reruns == 1 and restarts == 0
     levels = [[attempt["options"] for attempt in transient.ATTEMPTS].index(call[2]) for call in fake.calls]
     assert levels == [0, 1, 0]
@@ -188,7 +306,17 @@ def test_flip_with_every_attempt_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(transient.subprocess, "run", fake)
     monkeypatch.setattr(transient, "ATTEMPTS", [transient.ATTEMPTS[0]])
     with pytest.raises(SimulationError, match="flipped"):
-        transient.simulate(tmp_path, 8, {"iin": 0}, 1.2, piece_cycles=8)
+        transient.simulate(tmp_path, 8, {"iin": 0, "vint": "1.5"}, 1.2, piece_cycles=8)
+
+
+def test_piece_with_an_ignored_initial_condition_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    fake = FakeNgspice(flip=1.0)
+    fake.log = "Warning : IC on non-existent node - xdut.xcore.xswitch_pair.shifta, ignored\n"
+    monkeypatch.setattr(transient.subprocess, "run", fake)
+    with pytest.raises(SimulationError, match="lacks"):
+        transient.simulate(tmp_path, 8, {"iin": 0, "vint": "1.5"}, 1.2, piece_cycles=8)
 
 
 def test_windows_closed_only_after_every_lead_in():

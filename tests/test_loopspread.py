@@ -1,0 +1,67 @@
+import pytest
+
+from ostium import loopspread
+from ostium.loopspread import SpreadError
+
+
+def run_folder(root, name, seed, iin, balance_na):
+    folder = root / name
+    folder.mkdir()
+    options = f".option seed={seed} method=gear reltol=1e-4" if seed else ".option method=gear reltol=1e-4"
+    (folder / "header.spice").write_text(f"* tt\n{options}\n.param vdd=3.3\n.param iin={iin}\n")
+    (folder / "command.log").write_text(f"cycles = 330\niin_balance_na = {balance_na}\n")
+    return folder
+
+
+def test_offset_and_gain_of_paired_samples(tmp_path):
+    run_folder(tmp_path, "a0", 11, "0", 0.5)
+    run_folder(tmp_path, "a80", 11, "80n", 81.3)
+    seed, applied, balance = loopspread.read_run(tmp_path / "a80")
+    assert (seed, applied, balance) == (11, pytest.approx(80e-9), pytest.approx(81.3e-9))
+    offsets, gains = loopspread.spread(loopspread.pairs([loopspread.read_run(tmp_path / "a0"), (seed, applied, balance)]))
+    assert offsets == [pytest.approx(0.5e-9)]
+    assert gains == [pytest.approx(100 * (80.8 / 80 - 1))]
+
+
+def test_pairs_follow_the_seed_in_either_order():
+    runs = [(2, 80e-9, 79e-9), (1, 0.0, 0.1e-9), (1, 80e-9, 80.5e-9), (2, 0.0, -0.2e-9)]
+    assert loopspread.pairs(runs) == [(0.1e-9, 80.5e-9), (-0.2e-9, 79e-9)]
+    assert loopspread.pairs(runs[::-1]) == [(0.1e-9, 80.5e-9), (-0.2e-9, 79e-9)]
+
+
+def test_unpaired_seed_fails():
+    with pytest.raises(SpreadError, match="lack"):
+        loopspread.pairs([(1, 0.0, 0.0), (1, 80e-9, 80e-9), (2, 0.0, 0.0)])
+
+
+def test_other_input_fails():
+    with pytest.raises(SpreadError):
+        loopspread.pairs([(1, 50e-9, 50e-9)])
+
+
+def test_summary_of_a_known_sample():
+    mean, sigma, mean_error, sigma_error = loopspread.summary([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert (mean, sigma) == (pytest.approx(3.0), pytest.approx(1.5811, abs=1e-4))
+    assert mean_error == pytest.approx(1.5811 / 5 ** 0.5, abs=1e-4)
+    assert sigma_error == pytest.approx(1.5811 / 8 ** 0.5, abs=1e-4)
+
+
+def test_log_without_balance_fails(tmp_path):
+    folder = run_folder(tmp_path, "a0", 3, "0", 0.0)
+    (folder / "command.log").write_text("error: no rising edge of D\n")
+    with pytest.raises(Exception, match="iin_balance_na"):
+        loopspread.read_run(folder)
+
+
+def test_command_skips_runs_without_samples_and_prints_the_spread(tmp_path, capsys):
+    run_folder(tmp_path, "plain0", None, "0", 9.0)
+    for seed, zero, high in ((1, 0.1, 80.2), (2, -0.1, 79.9), (3, 0.3, 80.6)):
+        run_folder(tmp_path, f"s{seed}_0", seed, "0", zero)
+        run_folder(tmp_path, f"s{seed}_80", seed, "80n", high)
+    assert loopspread.main([str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert "samples = 3" in text and "offset_na_mean = 0.1000" in text
+
+
+def test_command_without_runs_fails(tmp_path):
+    assert loopspread.main([str(tmp_path)]) == 1

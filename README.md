@@ -113,7 +113,7 @@ The `logic` bench drives the window counter in Icarus with the model's D records
 
 ## Simulation
 
-Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium, which a unity-gain copy of the integrator finds in the same run (benches/loop_start.spice). The copy takes a mismatch draw of its own, so under mismatch samples it would not hold the instance's own OTA offset (sigma 1.6 mV). The loop benches run no samples for that reason. Small-signal benches close the integrator's DC path with a 1e15 H bench inductor.
+Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium (benches/loop_start.spice, benches/loop_latches.spice). The loop driver finds that equilibrium first, in a short run of the same instance with a 1 kΩ bench resistor from OUT to SUM and a bench current source on SUM that cancels the current the OTA would otherwise carry, so a mismatch sample starts from its own OTA offset and a loop bench can run samples. A loop run fails when ngspice reports an `.ic` or `.nodeset` on a node that the netlist lacks. Small-signal benches close the integrator's DC path with a 1e15 H bench inductor.
 
 The loop transients (conv, conv_full, conv_rstn, power) run through ostium/transient.py. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
 

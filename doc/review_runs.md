@@ -114,3 +114,155 @@ The INL is far inside the 0.2 nA stretch limit because the model is linear apart
 | plain first-order loop | 737 | 1393 | 1935 | 1393 | 737 |
 
 `signoff sim signoff/ostium.toml conv --corner tt -j 3` on the core with the drawn comparator rebuilt -80.0781, 0.0000 and 79.8872 nA, the same as with its schematic, with no flip rerun and 42 to 56 cycles a minute.
+
+### Charge per pulse and toggle counts
+
+The model now carries four more measured effects. Each edge of D puts the net charge of its pulse into SUM, from the pulse bench. OUT carries its own load, c_out, which the OTA charges along with Cint, so a little more of each reference step goes through R_ISO. The OTA's transfer has an even-order part: with SUM 2.5 mV either side of balance, as it sits in the loop, its mean output current moves by ota_even, which shifts the electrode like an offset of ota_even/gm (-14.6 µV at tt). The comparator's delay is taken on a ramp of 40 mV/µs, the slope of OUT at zero input, against the trip points of the slow triangle. The 20 mV step of the cmp bench gives a shorter delay. The passives bench (benches/model/passives.sp) measures c_out, ota_even and the ramp delay. c_out is the mean of OUT's capacitance with the comparator in each state, and it includes the extracted integrator, the comparator and the core's wire loads on OUT and FB.
+
+`signoff sim signoff/ostium.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sim/mend-inl` printed:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| c_out (fF) | 65.8 | 66.1 | 65.1 |
+| ota_even (nA) | -0.567 | -0.930 | -0.392 |
+| delay on the ramp (ns) | 490 | 494 | 471 |
+| sink pulse charge, 1 to 8 cycles (fC) | -0.175 to -0.139 | -0.409 to -0.354 | -0.091 to -0.052 |
+| source pulse charge, 1 to 8 cycles (fC) | -0.157 to -0.109 | -0.406 to -0.372 | -0.061 to -0.022 |
+| INL (nA) | 0.0082 | 0.0087 | 0.0069 |
+| gain error (%) / offset (nA) | -0.031 / -0.012 | +0.056 / -0.020 | -0.076 / -0.010 |
+
+With the pulse charges set to zero and the same seeds, the INL is 0.0064, 0.0060 and 0.0062 nA. The difference of the two sets of means deviates from its own straight line by 8.8, 9.4 and 3.2 pA, which is the bow that the pulse charge adds. The spread bench leaves the pulse bench out, since about a minute of simulation per sample buys 2 to 15 pA of offset and no visible gain error. `signoff sim signoff/ostium.toml spread --corner tt --samples 3 -j 3 --out build/sim/mend-spread` then took about 42 s a sample, passives bench included, and gave offsets of -0.061 to +0.149 nA and gain errors of -0.35 to +0.57 %.
+
+The toggle counts of the compared 256-cycle window are below, as transistor count / model count (difference in percent of the transistor count). The second row is `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3 --out build/sim/mend-agreement`, whose model had c_out but neither of the last two effects, and the first row is the same command with `--out build/sim/model-agreement`, run before c_out. The third row is the model side alone on the loop records of build/sim/mend-agreement with the step delay of 384 ns, from a scratch script outside the project (build/sim/mend-try/try4.py) that calls ostium.agreement's own functions. The last row is `python3 -m ostium.agreement --loop build/sim/mend-agreement/spec/agreement/tt_iin_0.0/loop.npz` (with that run's header and netlist, likewise at -80 and +80 nA) and the whole bench again with the model as it now stands, `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3 --out build/sim/mend-agreement-final`, which met toggle_agreement. Both gave the same figures, and the transistor loop gave the same records in every run.
+
+| model | -80 nA | 0 nA | +80 nA |
+|---|---|---|---|
+| without c_out | | 97 / 123 (26.8) | 47 / 49 (4.3) |
+| c_out | 45 / 45 (0) | 97 / 123 (26.8) | 47 / 47 (0) |
+| c_out and ota_even | | 97 / 113 (16.5) | 47 / 47 (0) |
+| c_out, ota_even and the ramp delay | 45 / 45 (0) | 97 / 101 (4.1) | 47 / 47 (0) |
+
+The rebuilt currents of the last row differ from the transistors' by 0.000, 0.000 and 0.169 nA, and the model's first 100, 140 and 153 decisions from the opening match the transistors'.
+
+At 0 nA one cycle's ramp (159 mV) is below 2 Delta (219 mV), so both the six-cycle pattern 111000 and the four-cycle pattern 1100 are stable, and a slow drift of OUT at the decision instants decides which one runs. The drift comes from the electrode settling towards SUM's mean through R_ISO (time constant 0.5 ms). Without ota_even, SUM's mean in the model sat 15 µV above the transistors', the drift was 2.0 mV a period against 0.87, and the model left 111000 after 5 periods. With ota_even the drifts agree to about 0.1 mV a period. The transistor record then shows D falling once OUT passes 113.7 mV at the instant 384 ns before the clock edge, 4.2 mV beyond the static trip point. This is the comparator's longer delay on a ramp, and with the ramp delay the model's first 1100 comes at cycle 137 of the window, against cycle 149 in the transistors. Both then mix the two patterns.
+
+## Overload and recovery
+
+The overload bench (ostium/overload.py) runs the transistor loop at the base current (+50 or -50 nA) for 64 cycles, steps the sensor current to the overload current for 200 cycles and back, each with a 1 µs ramp in the quiet half of a cycle, and runs until the first 256-cycle window that opens after the return has closed. The current source sits across the bench's 5 nF sensor capacitor, so the integrator sees the step through R_ISO·C_sensor, which is 0.5 ms at tt, 0.73 ms at ss_cold and 0.33 ms at ff_hot. The bench counts the integrator as saturated from the first cycle of the overload at which OUT lies more than 0.6 V from VINT, and counts the changes of D from that cycle to the return (hold changes). The rebuilt current is compared with the base current (error) and with the current delivered through R_ISO over the window, which is the base current less the sensor capacitor's discharge, C_sensor·ΔWE over the window (delivered error).
+
+    signoff sim signoff/ostium.toml overload --corner tt --at iin=150n -j 1 --out build/sim/overload-tt-pos
+    signoff sim signoff/ostium.toml overload --corner tt --at iin=-150n -j 1 --out build/sim/overload-tt-neg
+    signoff sim signoff/ostium.toml overload --corner ss_cold --at iin=150n -j 1 --out build/sim/overload-ss_cold-pos
+    signoff sim signoff/ostium.toml overload --corner ss_cold --at iin=-150n -j 1 --out build/sim/overload-ss_cold-neg
+    signoff sim signoff/ostium.toml overload --corner ff_hot --at iin=150n -j 1 --out build/sim/overload-ff_hot-pos
+    signoff sim signoff/ostium.toml overload --corner ff_hot --at iin=-150n -j 1 --out build/sim/overload-ff_hot-neg
+
+The two tt runs were made with an earlier version of the bench that stopped when OUT stayed within its band. Their figures come from the cycle record that each run wrote, analysed again with `python3 -m ostium.overload --record build/sim/overload-tt-pos/spec/overload/tt_iin_150n/overload_record.txt --iin=150n --vddd 1.2` (and the same for -150n), which gives no charge balance.
+
+| figure | tt +150 | tt -150 | ss_cold +150 | ss_cold -150 | ff_hot +150 | ff_hot -150 |
+|---|---|---|---|---|---|---|
+| cycles with OUT more than 0.6 V from VINT | 0 | 0 | 0 | 0 | 24 (from 242) | 26 (from 240) |
+| changes of D while saturated | | | | | 0 | 0 |
+| changes of D from the step to the return | 23 | 22 | 43 | 42 | 13 | 14 |
+| lowest / highest OUT (V) | 1.099 / 1.680 | 1.315 / 1.911 | 1.108 / 1.676 | 1.313 / 1.886 | 0.359 / 1.717 | 1.277 / 2.782 |
+| largest WE move from VINT (mV) | 12.95 | 13.01 | 16.93 | 16.98 | 9.41 | 9.48 |
+| largest WE move from its value before the step (mV) | 8.02 | 7.95 | 9.71 | 9.67 | 6.22 | 6.11 |
+| cycles from the return to the next window | 37 | 35 | 8 | 1 | 73 | 74 |
+| rebuilt current (nA) | 74.81 | -75.58 | 83.98 | -85.94 | 61.54 | -60.80 |
+| error against the base current (nA) | 24.81 | 25.58 | 33.98 | 35.94 | 11.54 | 10.80 |
+| current delivered through R_ISO (nA) | 74.93 | -75.43 | 84.13 | -85.55 | 61.29 | -60.76 |
+| delivered error (nA) | 0.12 | 0.16 | 0.14 | 0.39 | 0.25 | 0.04 |
+| charge balance (nA) | | | 50.03 | -50.06 | 49.95 | -49.96 |
+
+Every run ended with no stray change of D and no flip rerun (one restart at ss_cold +150 and tt -150), at 37 to 40 cycles a minute.
+
+The integrator leaves its band only at ff_hot, where R_ISO·C_sensor is shortest and the current through R_ISO passes Iref about 110 cycles into the overload. There OUT reaches 0.36 V and 2.78 V and D holds its level, with no change, for the 24 and 26 cycles of saturation. At tt and ss_cold the current through R_ISO stays near or below Iref for the 200 cycles, so the loop keeps deciding and the hold is not exercised.
+
+The first window after the return misses the base current by 11 to 36 nA at every corner, against the 4 nA of the overload_window row. The loop is not the cause. The sensor capacitor charges by 6 to 10 mV during the overload and gives that charge back through R_ISO with the same time constant after the return, so the window counts the base current plus the discharge. Against the current that R_ISO actually delivered, the window is within 0.39 nA, and the charge balance, which adds back the electrode's charge, gives the base current within 0.07 nA. The same settling follows any step of the sensor current, in range or not, so a first window after a step is right only once R_ISO·C_sensor has passed several times.
+
+## Electrode potential range
+
+VINT is a parameter `{vint}` (default 1.5 V) of every short bench deck: ota, ota_gain, cmp (its triangle's ends are offsets from VINT), iref and pulse (SUM held by `vsum sumforce 0 {vint}`), noise and model/passives. signoff appends `.param vint=X` after the deck for `--at vint=X`, and the model bench's adapted_deck appends the header's `.param` lines, which carry the same line. The loop decks take SIGNOFF_VINT through ostium/transient.py. Three bench fixes came with the sweeps, and none moves a figure at 1.5 V:
+
+- iref and pulse: at ss_cold and VINT = 1.7 V the operating point with D high failed every gmin and source step, and the transient op that followed left the iref_n diode uncharged, so the bench printed I- = 0 as a figure. Nodesets on the drivers' outputs (dhigh, dlow), which follow D like those on the level shifter, make it converge.
+- ota and noise: with the default gmin of 1e-12 S the operating point failed at some VINT (tt 1.95 to 2.05 V, ss_cold 1.7 V). With `.option gmin=1e-15` it converges at every VINT from 1.0 to 2.3 V in steps of 50 mV, and SUM - VINT is the same to six digits wherever both converged; the noise figures at 1.5 V are unchanged (8.3035, 7.2611 and 9.1237 pA).
+
+### Result
+
+Every block row holds from VINT = 1.1 V to 2.0 V at tt, ss_cold and ff_hot, and the ota, cmp and pulse rows hold at ff_low (ff, 3.0 V, 85 C) at the upper end. The range falls 0.1 V short of 1.0 V at the lower end, and blocks/bias.spice cannot move that end, so the circuit is unchanged.
+
+| end | corner that binds | first device out of headroom | what happens |
+|---|---|---|---|
+| low, 1.1 V | ff_hot | integrator xmcascr (output cascode) at OUT = VINT - 0.6 V | vds - vdsat crosses zero at VINT = 1.13 V (tt 1.09, ss_cold 1.05): FOLDR sits at 0.37 to 0.41 V, set by the integrator's own xmcn, so OUT cannot go below about 0.5 V. OTA gain 65.5 dB at 1.1 V, 53.3 dB at 1.05 V. |
+| low, next | ss_cold | switch_pair xsinkcascode (gate VCN = IBIAS) | leaves saturation at VINT = 1.14 V (tt 1.09, ff_hot 1.04). Its source then follows SUM, and each switching event carries a fixed charge: 3.26 fC per pulse at 1.0 V for every pulse length and both directions, 0.74 fC at 1.05 V. Lowering VCN would move this, but not the OTA's end. |
+| high, 2.0 V | ss_cold | comparator xmtail | vds - vdsat crosses zero at VINT = 1.92 V with INN at VINT + 0.5 V and 1.98 V at balance (ff_low 2.08 and 2.16). Delta 89.6 mV, offset 1.2 mV, delay 391 ns at 2.0 V; 82.0 mV, 4.9 mV and 583 ns at 2.1 V; at 2.2 V the bench fails. |
+| high, next | ss_cold | switch_pair xsourcecascode (gate VCP) | leaves saturation at 1.88 V (ff_low 2.02, tt 2.25); the pulse charge grows to 0.70 fC at 2.0 V and 1.15 fC at 2.1 V, within 2 fC. |
+| high, then | ss_cold | integrator xmtail | 0.04 V of vds - vdsat left at 2.2 V: gain 77.0 dB at 2.2 V, 43.3 dB at 2.3 V. |
+
+Iref is no limit: I+ - I- stays within 0.06 nA and the gain error within 0.08 % from 0.7 V to 2.5 V at every corner (iref_n's sink stack runs out below 0.7 V, iref_p's source stack above 2.5 V at ss_cold).
+
+The devices were read from a scratch operating point outside the project (/tmp/vint/op/gen.py: the schematic blocks, ngspice's `@n.X.nsg13_hv_Xmos[vsat]`, which is vds - vdsat of PSP), at 0.8 to 2.2 V.
+
+### Sweeps
+
+    signoff sim signoff/ostium.toml iref --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.5,0.6,...,2.6
+    signoff sim signoff/ostium.toml ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.8,0.9,...,2.4
+    signoff sim signoff/ostium.toml ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=1.05,1.1,1.5,2.0,2.1
+    signoff sim signoff/ostium.toml cmp --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.9,1.0,1.1,1.2,1.5,1.8,1.9,2.0,2.1,2.2
+    signoff sim signoff/ostium.toml cmp --corner ss_cold --samples 0 -j 2 --at vint=1.95,2.05,2.15
+    signoff sim signoff/ostium.toml pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=1.0,1.1,1.2,1.8,1.9,2.0,2.1
+    signoff sim signoff/ostium.toml pulse --corner ss_cold --samples 0 -j 2 --at vint=1.05,1.08
+    signoff sim benches/crossings.toml ota cmp pulse --corner ff_low --samples 0 -j 2 --at vint=2.0,2.1
+
+The drawn cells were simulated from their extraction. OTA gain (dB, lowest of OUT = VINT - 0.6, VINT and VINT + 0.6 V, limit 60) / loop phase margin (deg, limit 60):
+
+| VINT (V) | 1.0 | 1.05 | 1.1 | 1.2 | 1.5 | 1.8 | 2.0 | 2.1 | 2.2 | 2.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 49.2 / 89.7 | 61.6 / 89.7 | 76.2 / 89.7 | 86.7 / 89.7 | 89.0 / 89.8 | 87.0 / 89.9 | 84.7 / 90.0 | 83.2 / 90.0 | 81.5 / 90.1 | 79.5 / 90.1 |
+| ss_cold | 55.1 / 81.5 | 73.6 / 81.6 | 83.4 / 81.5 | 87.5 / 81.5 | 88.8 / 81.7 | 86.3 / 81.8 | 83.2 / 82.0 | 80.9 / 82.2 | 77.0 / 82.3 | 43.3 / 86.2 |
+| ff_hot | 45.6 / 104.8 | 53.3 / 104.9 | 65.5 / 104.9 | 83.0 / 104.9 | 89.1 / 105.0 | 87.5 / 105.1 | 85.4 / 105.1 | 84.1 / 105.1 | 82.5 / 105.2 | 80.9 / 105.2 |
+| ff_low | | | | | | | 80.6 / 105.2 | 77.9 / 105.3 | | |
+
+Hysteresis Delta (mV, limit 60 to 150) / decision delay for 20 mV of overdrive (ns):
+
+| VINT (V) | 0.9 | 1.1 | 1.5 | 1.9 | 1.95 | 2.0 | 2.05 | 2.1 | 2.15 | 2.2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 109.5 / 385 | 109.5 / 385 | 109.4 / 384 | 109.3 / 384 | | 109.3 / 384 | | 109.3 / 384 | | 109.2 / 384 |
+| ss_cold | 91.1 / 387 | 91.1 / 387 | 91.1 / 387 | 90.9 / 387 | 90.8 / 386 | 89.6 / 391 | 86.8 / 469 | 82.0 / 583 | 76.0 / 666 | fails |
+| ff_hot | 122.8 / 372 | 122.8 / 372 | 122.7 / 371 | 122.7 / 371 | | 122.7 / 371 | | 122.6 / 371 | | 122.6 / 371 |
+| ff_low | | | | | | 122.5 / 366 | | 122.3 / 365 | | |
+
+Steered charge error per pulse (fC, limit 2):
+
+| VINT (V) | 1.0 | 1.05 | 1.08 | 1.1 | 1.2 | 1.5 | 1.8 | 1.9 | 2.0 | 2.1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.57 | | | 0.05 | 0.10 | 0.18 | 0.19 | 0.19 | 0.18 | 0.19 |
+| ss_cold | 3.26 | 0.74 | 0.10 | 0.15 | 0.32 | 0.41 | 0.44 | 0.49 | 0.70 | 1.15 |
+| ff_hot | 0.25 | | | 0.11 | 0.04 | 0.09 | 0.11 | 0.11 | 0.11 | 0.12 |
+| ff_low | | | | | | | | | 0.24 | 0.29 |
+
+I+ - I- (nA) / Iref against IBIAS/8 (%), no mismatch:
+
+| VINT (V) | 0.5 | 0.6 | 0.7 | 1.1 | 1.5 | 2.0 | 2.5 | 2.6 |
+|---|---|---|---|---|---|---|---|---|
+| tt | +2.59 / -1.01 | +0.28 / -0.08 | +0.06 / +0.00 | -0.01 / +0.03 | -0.01 / +0.03 | -0.01 / +0.03 | -0.02 / +0.03 | -0.03 / +0.03 |
+| ss_cold | +0.86 / -0.40 | +0.12 / -0.10 | +0.06 / -0.08 | -0.01 / -0.05 | -0.01 / -0.05 | -0.01 / -0.06 | -0.05 / -0.07 | -0.57 / -0.28 |
+| ff_hot | +5.17 / -1.99 | +0.94 / -0.31 | +0.10 / +0.03 | -0.01 / +0.08 | -0.02 / +0.08 | -0.02 / +0.08 | -0.02 / +0.08 | -0.02 / +0.08 |
+
+The noise estimate at tt moves from 8.30 pA at 1.5 V to 8.30 pA at 1.1 V and 8.26 pA at 2.0 V.
+
+### Own rows
+
+The section ELECTRODE POTENTIAL RANGE of signoff/ostium.toml holds five rows at VINT = 1.1 and 2.0 V at every corner, without samples. `signoff sim signoff/ostium.toml iref ota cmp --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=1.1,2.0` gave:
+
+| row | limit | tt 1.1 / 2.0 | ss_cold 1.1 / 2.0 | ff_hot 1.1 / 2.0 |
+|---|---|---|---|---|
+| vint_iref_imbalance (nA) | within ±3 | -0.012 / -0.014 | -0.009 / -0.012 | -0.015 / -0.016 |
+| vint_reference_gain (%) | within ±2 | +0.032 / +0.032 | -0.055 / -0.055 | +0.078 / +0.078 |
+| vint_ota_gain (dB) | ≥ 60 | 76.2 / 84.7 | 83.4 / 83.2 | 65.5 / 85.4 |
+| vint_ota_phase_margin (deg) | ≥ 60 | 89.7 / 90.0 | 81.5 / 82.0 | 104.9 / 105.1 |
+| vint_hysteresis (mV) | 60 to 150 | 109.5 / 109.3 | 91.1 / 89.6 | 122.8 / 122.7 |
+
+The thinnest margin is the OTA gain at ff_hot and 1.1 V, 5.5 dB, which falls off by about 12 dB for each 50 mV lower.
+
+With the decks changed, `signoff sim signoff/ostium.toml iref pulse noise --corner tt,ss_cold,ff_hot -j 2` gave the README's figures: I+ - I- -0.97 to +1.13, -1.06 to +1.24 and -0.90 to +1.05 nA, Iref against IBIAS/8 -1.06 to +1.20, -1.20 to +1.18 and -0.96 to +1.20 %, pulse 0.175, 0.409 and 0.091 fC, noise 8.30 pA at tt.
