@@ -53,6 +53,7 @@ plots: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml noise --corner tt --samples 0 --out build/sim/plots_noise
 	OSTIUM_KEEP_TRACES=1 $(SIGNOFF) sim signoff/ostium.toml power --corner tt --out build/sim/plots_loop
 	PYTHONPATH=. $(PYTHON) doc/plots.py --model-log build/sim/plots_model/spec/model/tt/command.log \
+		--model-run "model bench of make plots at tt" \
 		--traces build/sim/plots_loop/spec/power/tt --noise build/sim/plots_noise/spec/noise/tt | tee build/sim/plots.txt
 
 # TESTS

@@ -91,3 +91,50 @@ No limit of the specification was eased.
      - gain error up to 2 nA at 80 nA
      - The leg that sets Iref is two separately instanced 4/96 um units; sigma 0.33 % at tt and 0.35 % at ss_cold.
      - own row reference_gain (30 samples at every corner, mean +- 3 sigma within +-2 %)
+
+Review of the signed-off channel
+--------------------------------
+
+Before the channel is drawn whole, the signed-off channel was taken to the limits that a gas-safety chip will reach: beyond full scale and back, at other electrode potentials, and under mismatch on the transistor loop itself.
+The same review held the model against what the benches measure, and the order of CI's runs against CI's time.
+The runs named below are recorded in doc/review_runs.md, and the figures of CI's own runs are in README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Overload on transistors: +-150 nA for 200 cycles, back to +-50 nA, through the 5 nF sensor and R_ISO. The step reaches SUM with R_ISO times C_sensor, 0.33 to 0.73 ms, so the integrator leaves its band only at ff_hot, and the electrode gives back 30 to 50 pC of overload charge in the first window after the return, which then reads 11 to 36 nA beyond the base current although the loop counts what R_ISO delivers within 0.4 nA.
+     - readings after any input step follow the sensor network
+     - None in the loop, because R_ISO and the sensor are specified. The datasheet gives the settling, and the first window is held against the current that R_ISO delivered in it. A review run at +-300 nA takes the integrator out of its band at tt and ss_cold as well.
+     - bench overload, own rows overload_window (every corner, +-150 nA) and overload_hold (ff_hot, D holds while OUT is out of its band); make overload300
+   * - S2
+     - Electrode potential: VINT was 1.5 V in every bench. At VINT = 1.0 V the OTA's gain at OUT = VINT - 0.6 V fell to 46 to 55 dB, because the output cascode meets the folding node, which the integrator's own bias holds at 0.37 to 0.41 V. At 2.2 V the comparator's tail leaves saturation at ss_cold.
+     - limits the sensors the channel can bias
+     - None to the drawn cells: the range is stated as 1.1 to 2.0 V, where every block row holds at every corner. The switch_pair cascodes' gate lines bind only below 1.1 V, so a change to the bias block would not widen it.
+     - VINT a parameter of every bench; own rows vint_* at 1.1 and 2.0 V on iref, ota and cmp at every corner; make vint (loop at both ends)
+   * - S3
+     - Loop under mismatch: the unity-gain copy of the integrator that set SUM's start took a mismatch draw of its own, so the loop benches ran no samples and the conversion's offset and gain spread were the model's alone. The charge balance used a nominal 2.5 pF, which carries up to 0.09 nA at ss_cold and ff_hot.
+     - spread figures of the model alone
+     - The loop starts from its own instance in unity gain, with the OTA's current cancelled. The balance takes Cint and the capacitance at SUM from the passives bench on the same netlist and corner, adds the SUM term and prints its remaining bound.
+     - tests/test_transient.py (corner Cint recovers a current that 2.5 pF misses by more than 0.005 nA); make loopspread against the spread bench
+   * - S4
+     - The model held no charge per steered pulse, so its INL was window quantisation alone and the datasheet's bow was a hand estimate. It also had no load at OUT, its OTA offset was taken at balance only, and its comparator delay came from a step and not from the loop's ramp.
+     - model figures miss measured errors
+     - The pulse bench's charges enter SUM at the edge that closes each pulse; the passives bench measures the load at OUT, the OTA's even-order term and the comparator's delay on a 40 mV/us ramp.
+     - bench model at every corner (INL with the pulse charge), tests/test_model.py
+   * - S5
+     - The agreement row compares one window's current, which hardly depends on Delta, the delay or the OTA. Counted, the changes of D in that window were 97 on the transistors and 123 in the model at 0 nA (26.8 %).
+     - model dynamics unchecked
+     - The mends of S4. The count then agrees within 4.1 %.
+     - own row toggle_agreement (at most 10 % at -80, 0 and +80 nA, tt)
+   * - S6
+     - CI order: signoff starts a configuration's runs in the order of its rows, and the nine conversion runs come before the whole conversion, which waited some 14 minutes for a free slot and then set CI's length.
+     - CI time
+     - The converter's run gets ten slots, so the whole conversion starts with the first runs; its bench's time limit is 40 minutes times the patience of 3.
+     - Makefile (OSTIUM_SLOTS); the clean-clone CI time in README.md

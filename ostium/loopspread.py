@@ -11,6 +11,7 @@ from ostium import model, reconstruct
 
 GAIN_INPUT = 80e-9
 SEED = re.compile(r"^\.option\b.*\bseed=(\d+)", re.M | re.I)
+MISMATCH = re.compile(r"^\.lib\s.*_mismatch\s*$", re.M | re.I)
 IIN = re.compile(r"^\.param\s+iin=(\S+)\s*$", re.M | re.I)
 
 
@@ -66,7 +67,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folders = sorted(path.parent for path in args.runs.glob("*/command.log"))
-        runs = [read_run(folder) for folder in folders if SEED.search((folder / "header.spice").read_text())]
+        runs = [read_run(folder) for folder in folders if MISMATCH.search((folder / "header.spice").read_text())]
         offsets, gains = spread(pairs(runs))
         print(f"samples = {len(offsets)}")
         for name, values, scale in (("offset_na", offsets, 1e9), ("gain_error_pct", gains, 1)):

@@ -129,12 +129,13 @@ def equilibrium_deck(parameters, steps=None):
     reference current through that resistor, and SUM would sit 1 mV off per 40 nA, so a second
     solution cancels the current that the first one found with a bench source on SUM. Only the
     solution at t = 0 is read: the first step after it can stop with "timestep too small" (seen at
-    -80 nA), which leaves that solution as it was."""
+    -80 nA), which leaves that solution as it was. With the default gmin the solution failed every
+    gmin and source step at VINT = 2.0 V, tt, and settled with 258 nA in the OTA; 1e-15 S converges."""
     values = parameters | clock(0.0) | {"sum0": parameters["vint"], "cancel": 0}
     return "\n".join([
         "* ostium loop equilibrium",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f".option {ATTEMPTS[0]['options']}",
+        f".option {ATTEMPTS[0]['options']} gmin=1e-15",
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT / "blocks/ostium.spice"}"',
         ".param " + " ".join(f"{name}={value}" for name, value in values.items()),

@@ -4,11 +4,12 @@ from ostium import loopspread
 from ostium.loopspread import SpreadError
 
 
-def run_folder(root, name, seed, iin, balance_na):
+def run_folder(root, name, seed, iin, balance_na, mismatch=True):
     folder = root / name
     folder.mkdir()
-    options = f".option seed={seed} method=gear reltol=1e-4" if seed else ".option method=gear reltol=1e-4"
-    (folder / "header.spice").write_text(f"* tt\n{options}\n.param vdd=3.3\n.param iin={iin}\n")
+    models = ".lib /kit/cornerMOShv.lib mos_tt" + ("_mismatch" if mismatch else "")
+    (folder / "header.spice").write_text(f"* tt\n{models}\n.option seed={seed} method=gear reltol=1e-4\n"
+                                         f".param vdd=3.3\n.param iin={iin}\n")
     (folder / "command.log").write_text(f"cycles = 330\niin_balance_na = {balance_na}\n")
     return folder
 
@@ -54,7 +55,7 @@ def test_log_without_balance_fails(tmp_path):
 
 
 def test_command_skips_runs_without_samples_and_prints_the_spread(tmp_path, capsys):
-    run_folder(tmp_path, "plain0", None, "0", 9.0)
+    run_folder(tmp_path, "plain0", 1, "0", 9.0, mismatch=False)
     for seed, zero, high in ((1, 0.1, 80.2), (2, -0.1, 79.9), (3, 0.3, 80.6)):
         run_folder(tmp_path, f"s{seed}_0", seed, "0", zero)
         run_folder(tmp_path, f"s{seed}_80", seed, "80n", high)

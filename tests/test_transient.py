@@ -213,6 +213,7 @@ def test_equilibrium_deck_closes_the_loop_on_the_instance(spice_environment):
     deck = transient.equilibrium_deck({"iin": "0", "vint": "1.5", "tclk": "4u"})
     assert "rfeedback feedback xdut.sum 1k" in deck and "vfeedback xdut.out feedback 0" in deck
     assert "xcopy" not in deck and "loop_start" not in deck and "loop_latches" in deck
+    assert "gmin=1e-15" in deck
 
 
 def test_equilibrium_is_read_from_its_log(tmp_path, monkeypatch, spice_environment):

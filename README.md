@@ -103,11 +103,11 @@ A whole `bash .ci/run` took 52, 51, 50 and 59 minutes in the four clean-clone ru
 
 The datasheet is doc/datasheet.md.
 
-`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml). `make flow` takes the window counter through the OpenROAD flow and prints its violations and slack, and `make plots` runs the benches behind the datasheet's plots.
+`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml). `make vint` runs the loop at -80 and +80 nA at both ends of the electrode potential range at every corner, `make loopspread` runs 10 mismatch samples of the transistor loop at 0 and +80 nA beside the model's spread bench, and `make overload300` runs the overload bench at ±300 nA, which takes the integrator out of its band at tt and ss_cold. `make flow` takes the window counter through the OpenROAD flow and prints its violations and slack, and `make plots` runs the benches behind the datasheet's plots.
 
 ## Model and logic
 
-The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and delay, I+ and I− as separate currents, and a seeded input noise sized from the noise bench. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist, then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents. The `spread` bench gives the conversion's offset and gain error under mismatch.
+The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents, the load at OUT, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse and benches/model/passives.sp), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
 
 The `logic` bench drives the window counter in Icarus with the model's D records for constant inputs, over-range cases and a reset in mid-conversion, and compares every report with the window rules of ostium/reconstruct.py, which the model and the reconstruction share. It also counts unknown outputs after reset. The `conv_rstn` bench (ostium/reset.py) runs the transistor loop at +80 nA and then drives the counter's RTL in Icarus with that run's D and RSTN low for 1 ms in mid-window. RSTN reaches only the counter and the counter only listens to D, so the two runs in sequence are the run of the whole channel. It prints how far WE moves from RSTN's fall to the close of the next window, and that window's current. The `flow` bench runs flow/run.sh, which takes the counter through the stock OpenROAD flow with its slow and fast corners and checks the result's DRC and timing at each corner with a 5 % derate.
 
@@ -115,7 +115,7 @@ The `logic` bench drives the window counter in Icarus with the model's D records
 
 Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium (benches/loop_start.spice, benches/loop_latches.spice). The loop driver finds that equilibrium first, in a short run of the same instance with a 1 kΩ bench resistor from OUT to SUM and a bench current source on SUM that cancels the current the OTA would otherwise carry, so a mismatch sample starts from its own OTA offset and a loop bench can run samples. A loop run fails when ngspice reports an `.ic` or `.nodeset` on a node that the netlist lacks. Small-signal benches close the integrator's DC path with a 1e15 H bench inductor.
 
-The loop transients (conv, conv_full, conv_rstn, power) run through ostium/transient.py. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
+The loop transients (conv, conv_full, conv_rstn, power, agreement, overload) run through ostium/transient.py. Every bench takes the electrode potential as a parameter (`{vint}` in the decks, SIGNOFF_VINT in the loop driver), 1.5 V unless a row sets it. The overload bench steps the sensor current source as a piecewise linear source, which the loop driver continues across its pieces. A conv run prints the charge balance of its window, the rebuilt current with the charge left on Cint, on the capacitance at SUM and on the electrode added back, with Cint and the capacitance at SUM measured by the passives bench on the same netlist and corner, and the bound that the capacitances' mismatch leaves on it. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
 
 The noise figure is an estimate from `.noise`: ngspice has no periodic noise analysis and its devices are silent in transient. The bench reads the noise of the current into Cint in each switch state, averages the two spectra and weights them by the sinc² of a 2048-cycle conversion from 0.1 Hz to 1 MHz.
 

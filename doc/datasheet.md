@@ -33,7 +33,7 @@ The integrator, switch_pair, iref_n, iref_p and comparator are drawn (doc/figure
 | VDDD | supply | 1.08 to 1.32 V | decision flip-flop, last comparator inverter, level shifter, window counter |
 | VSS | ground | | one ground for both domains |
 | IBIAS | in | VDDA | 1 µA reference current, sunk into an NMOS diode |
-| VINT | in | VDDA | electrode potential, 1.5 V in every bench |
+| VINT | in | VDDA | electrode potential, 1.1 to 2.0 V |
 | WE | analog | VDDA | working electrode, at VINT + Iin·R_ISO |
 | CLK | in | VDDD | 250 kHz, 50 % duty |
 | D | out | VDDD | latched decision, changes within 100 ns after the rising CLK edge |
@@ -53,12 +53,17 @@ The counter outputs change on the falling edge of CLK.
 | analog supply VDDA | 3.0 | 3.3 | 3.6 | V |
 | logic supply VDDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | −40 | 27 | 85 | C |
+| electrode potential VINT | 1.1 | 1.5 | 2.0 | V |
 | input current | −100 | | +100 | nA |
 | bias current IBIAS | | 1 | | µA |
 | sensor capacitance | | 5 | | nF |
 | clock | | 250 | | kHz |
 
 Below −125 nA and above +125 nA the counter reports over-range, with the sign of the input in over_high, and never a window.
+
+## Electrode potential range
+
+Every block row holds with VINT from 1.1 to 2.0 V at every corner, and the channel's own rows on iref, ota and cmp sit at both ends (vint_* in the results). At the lower end the integrator's output cascode meets its folding node, which the integrator's own bias holds at 0.37 to 0.41 V, once OUT swings 0.6 V below VINT. The OTA's gain there falls from 65.5 dB at 1.1 V to 53.3 dB at 1.05 V at ff_hot. At the upper end the comparator's tail device leaves saturation at ss_cold with 3.0 V: Δ is 89.6 mV at 2.0 V, but the decision delay grows from 391 ns to 583 ns at 2.1 V. The switch_pair cascodes bind only beyond these ends. The sweeps and the limiting device at each corner are in doc/review_runs.md.
 
 ## Window counter
 
@@ -91,15 +96,15 @@ Each figure says where it comes from: **x** is the extracted layout of the drawn
 | electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ | −7.4 | | +7.1 | mV | x | ota |
 | input current noise, estimate | 61 Hz bandwidth of a 2048-cycle conversion, tt | | 8.3 | | pA rms | e, x+s | noise |
 | analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | x+s | power |
-| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 379 | 795 at 0 nA | 795 | | m | make plots |
-| the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1935 at 0 nA | 1935 | | m | make plots |
+| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 369 | 713 at 0 nA | 713 | | m | make plots |
+| the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1995 at 0 nA | 1995 | | m | make plots |
 | electrode move through a reset | RSTN low for 1 ms in mid-window at +80 nA, from its fall to the close of the next window, tt | | 0.06 | | mV | x+s, RTL | conv_rstn |
 | error of the first window after that reset | 256-cycle window, same run | | 0.11 | | nA | x+s, RTL | conv_rstn |
 | window counter setup slack | slow and fast, 5 % derate | 1900.04 | | 1900.10 | ns | routed | flow |
 | window counter hold slack | slow and fast, 5 % derate | 0.11 | | 0.27 | ns | routed | flow |
 | window counter area | 428 cells, 59 flip-flops | | 132 × 132 | | µm | routed | flow |
 
-The typical column is the tt figure. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.4 times less often than a plain first-order loop at 0 nA and about 1.9 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
+The typical column is the tt figure. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.8 times less often than a plain first-order loop at 0 nA and 2.0 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
 
 The window error of a single conversion stays within one integrator step over the window, (Iref + |Iin|)·Tclk over N cycles, which is up to 0.11 nA in a 2048-cycle conversion and 0.88 nA in the 256-cycle windows of the conv bench.
 
@@ -109,7 +114,7 @@ The window error of a single conversion stays within one integrator step over th
 
 ![transfer error and INL](figures/transfer.png)
 
-Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions. The model holds the measured references, comparator, OTA, passives and noise, but not the charge error per steered pulse (at most 0.41 fC at the corners and crossings in the pulse bench). Review R10 puts the bow of 2 fC a pulse at 0.15 nA, so 0.41 fC would bow the transfer by about 0.03 nA, which the model does not show.
+Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions, from the model bench that `make plots` runs at tt (INL 0.0082 nA, gain error −0.031 %, offset −0.012 nA, the same as the tt figures of CI's model run). The model holds the measured references, comparator, OTA, passives, noise and the net charge of each steered pulse. At −0.11 to −0.41 fC a pulse the charge bows the transfer by 3 to 9 pA and moves the offset by −2 to −15 pA over the corners (doc/review_runs.md), far below the 0.03 nA that review R10's hand figure gave for 0.41 fC.
 
 ![D, OUT and SUM over twelve cycles](figures/loop.png)
 
@@ -130,8 +135,7 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 ## Limitations
 
 - The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices are silent in transient.
-- The model agreement row compares the rebuilt currents of one 256-cycle window, which depend on the references and hardly on Δ, the OTA or the delay. The agreement bench also prints the number of cycles for which the model makes the transistors' decisions (same_decisions).
-- Under mismatch each block bench of the model takes its own draw, so the spread figures of the model come from parameters that are not those of one instance. The offset and gain follow the reference bench.
-- The loop benches run no mismatch samples, because the unity-gain copy that sets SUM's starting point takes its own draw.
+- Under mismatch each block bench of the model takes its own draw, so the spread figures of the model come from parameters that are not those of one instance. Ten samples of the transistor loop gave the same offset and gain spread within their sampling error (make loopspread), but CI's spread rows stay on the model, since the loop's samples take about 4 hours of one thread.
+- After any step of the sensor current, an overload included, a window follows the sensor network's settling, R_ISO times the sensor capacitance (0.33 to 0.73 ms with 5 nF).
 - The reset run is made at tt alone. RSTN reaches only the counter, so the loop in that run is the loop of the conversion rows, which run at every corner.
 - The counter block's DRC leaves out the density rules, which hold for a whole chip after fill.

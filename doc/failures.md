@@ -52,6 +52,24 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Window error taken as one count.** A model test first claimed that a 256-cycle window rebuilds a constant current within one count, and it failed at -99, 1 and 62.5 nA. A window closes up to one integrator step, (Iref + |Iin|)·Tclk, away from the integrator state where it opened, so the bound is (Iref + |Iin|)/N. The test uses that bound.
 
+- **Start from a unity-gain solution that carried current.** The first start of the loop from its own instance closed OUT to SUM through 1 Ω and read SUM from that solution. The OTA then carried the input and the steered current through the resistor, and SUM sat 1.1 mV below its balance at +80 nA (1.49884 against 1.49998 V at tt), which would have charged the 5 nF electrode by 5.7 pC, some 5 nA in the first window. A bench current source on SUM now cancels the current that a first solution finds, and the second solution is read, with less than 0.5 nA left in the OTA. At -80 nA the 1 Ω path stopped the first time step with "timestep too small"; the resistor is now 1 kΩ, and only the solution at t = 0 is read.
+- **Pieces of a mismatch sample must share a seed.** A scratch run of the equilibrium and three pieces without the header's seed drew a new instance in every ngspice run, and SUM's mean moved by 1.6 mV from one piece to the next. With the seed of the header, as signoff writes it, the equilibrium (1.49907 V) and the pieces' means (1.49894, 1.49905, 1.49905 V) belong to one instance.
+- **Overload that never left the band.** A first overload bench required OUT to leave a 0.6 V band during 200 cycles at ±150 nA and stopped at tt, because R_ISO and the 5 nF sensor pass a step with a time constant of 0.5 ms, so the current through R_ISO reached only about 130 nA. The bench now reports the cycles out of the band and counts the changes of D only where there are any (ff_hot).
+- **First window after an overload against the applied current.** The first window after the return read 74.81 nA at tt with +50 nA applied (`signoff sim signoff/ostium.toml overload --corner tt --at iin=150n`), and 10.8 to 35.9 nA off at the three corners. The sensor capacitor gives back its overload charge through R_ISO during that window, and against the current that R_ISO delivered the window is within 0.39 nA. The overload_window row holds the window against that delivered current, and the datasheet gives the sensor network's settling.
+
+## Model
+
+- **No load at OUT.** The model's comment said OUT's load only shapes the OTA's fast response. The OTA also charges about 66 fF at OUT (the comparator, FB's plate and the wiring), which sends more of each steered step through R_ISO, and the transistors' ramp was 0.76 % smaller than the model's. The passives bench now measures c_out and the model holds it.
+- **Offset at balance is not the loop's offset.** The OTA's even-order term shifts its mean output current by -0.567 nA with SUM 2.5 mV either side of balance, 15 µV of offset, and at 0 nA that set which pattern of D the loop ran: 123 changes of D in the model against 97 on the transistors (`signoff sim signoff/ostium.toml agreement --corner tt --at iin=0`). The passives bench measures the term, and the count fell to 113.
+- **Delay from a step, not the ramp.** The cmp bench's 20 mV step gives 384 ns, and on OUT's 40 mV/µs ramp at zero input the comparator switches 490 ns after its static trip point. With the ramp delay the count is 101 against 97 (4.1 %).
+- **Plot and table from rounded parameters.** The transfer plot rebuilt the model from parameters printed to six digits and gave an INL of 0.0076 nA where the model bench gave 0.0065 nA, because the INL of 16 conversions moves with the last digits. The model bench now prints its parameters to 17 digits, and the plot's title names its run.
+- **Femtocoulombs under pytest.approx.** pytest.approx has an absolute tolerance of 1e-12 by default, so every comparison of charges in coulombs passed, and a swapped sink and source table went unseen. Each such test now gives its own tolerance.
+- **Vectors lost between analyses.** A `let` vector of the passives deck was gone after the next analysis opened a new plot ("vector c_out_high is not available"), and the bench failed. Values that cross analyses are kept in `set` variables.
+
+## Electrode potential
+
+- **Operating points lost away from 1.5 V.** With VINT a parameter, the iref bench's D-high operating point failed every gmin and source step at ss_cold and 1.7 V and fell back to a transient, which printed I- = 0. Nodesets on the drivers' outputs (dhigh, dlow), which follow D, fixed it in the iref and pulse benches. The ota and noise benches' operating points failed at tt near 2.0 V and at ss_cold at 1.7 V with the default gmin and converge with gmin 1e-15 S, with unchanged figures at 1.5 V.
+
 ## Window counter and flow
 
 - **Over-range one cycle early after reset.** The first falling edge after reset only loads the capture register, but the window logic counted that cycle with the register's reset value, so a rising edge of D after 4094 low cycles from reset was reported as over-range instead of opening a window (logic bench case edge_before_limit). A `sampled` register, clear at reset and set on the first falling edge, now holds the window logic until D has really been captured.

@@ -113,6 +113,8 @@ The INL is far inside the 0.2 nA stretch limit because the model is linear apart
 | hysteretic loop | 383 | 697 | 795 | 697 | 379 |
 | plain first-order loop | 737 | 1393 | 1935 | 1393 | 737 |
 
+These counts are from the model before it held the load at OUT, the OTA's even-order term, the ramp delay and the pulse charge. With them, `make plots` counts 369, 697, 713, 697 and 369 changes for the hysteretic loop and 737, 1393, 1995, 1393 and 737 for the plain loop (build/sim/plots.txt).
+
 `signoff sim signoff/ostium.toml conv --corner tt -j 3` on the core with the drawn comparator rebuilt -80.0781, 0.0000 and 79.8872 nA, the same as with its schematic, with no flip rerun and 42 to 56 cycles a minute.
 
 ### Charge per pulse and toggle counts
@@ -145,6 +147,25 @@ The toggle counts of the compared 256-cycle window are below, as transistor coun
 The rebuilt currents of the last row differ from the transistors' by 0.000, 0.000 and 0.169 nA, and the model's first 100, 140 and 153 decisions from the opening match the transistors'.
 
 At 0 nA one cycle's ramp (159 mV) is below 2 Delta (219 mV), so both the six-cycle pattern 111000 and the four-cycle pattern 1100 are stable, and a slow drift of OUT at the decision instants decides which one runs. The drift comes from the electrode settling towards SUM's mean through R_ISO (time constant 0.5 ms). Without ota_even, SUM's mean in the model sat 15 µV above the transistors', the drift was 2.0 mV a period against 0.87, and the model left 111000 after 5 periods. With ota_even the drifts agree to about 0.1 mV a period. The transistor record then shows D falling once OUT passes 113.7 mV at the instant 384 ns before the clock edge, 4.2 mV beyond the static trip point. This is the comparator's longer delay on a ramp, and with the ramp delay the model's first 1100 comes at cycle 137 of the window, against cycle 149 in the transistors. Both then mix the two patterns.
+
+## The transistor loop under mismatch
+
+The loop benches now start each run from its own instance (ostium/transient.py, find_equilibrium), so they can run mismatch samples. `make loopspread` runs the conv bench at tt with 10 samples at 0 and +80 nA, from benches/loopspread.toml, whose one extra row holds the charge balance and gates nothing. Sample k takes the same seed at both inputs, so each pair of runs is one instance. ostium/loopspread.py reads the charge balance of each run, which carries no window error, and gives the offset (the balance at 0 nA) and the gain error (the slope from 0 to +80 nA against 1). The same target runs the model's spread bench on 10 samples. In the model each block bench takes its own draw, so its samples are not the loop's instances, and the two are compared as distributions.
+
+    signoff sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n -j 3 --out build/sim/loopspread
+    python3 -m ostium.loopspread build/sim/loopspread/spec/conv
+    signoff sim signoff/ostium.toml spread --corner tt --samples 10 -j 2 --out build/sim/loopspread_model
+
+| figure, 10 samples at tt | transistor loop | model (spread bench) |
+|---|---|---|
+| offset, mean ± its standard error (nA) | +0.069 ± 0.056 | +0.054 ± 0.066 |
+| offset, sigma ± its standard error (nA) | 0.176 ± 0.041 | 0.208 ± 0.049 |
+| offset, mean ± 3 sigma (nA) | -0.458 to +0.596 | -0.570 to +0.679 |
+| gain error, mean ± its standard error (%) | -0.027 ± 0.111 | -0.123 ± 0.116 |
+| gain error, sigma ± its standard error (%) | 0.350 ± 0.082 | 0.367 ± 0.087 |
+| gain error, mean ± 3 sigma (%) | -1.076 to +1.022 | -1.224 to +0.978 |
+
+Every difference lies within the combined sampling error of the two columns (the largest, the gain's mean, is 0.096 % against 0.16 %), so the model's blocks are not wrong in a way that 10 samples can show, and the model was not changed. The 20 sample runs rebuilt -0.49 to +0.49 nA at 0 nA and 79.37 to 80.32 nA at +80 nA in their 256-cycle windows, at 24 to 48 cycles a minute, with no stray change of D. The equilibrium of SUM that each run starts from lay at 1.4972 to 1.5014 V. The conversion_offset and conversion_gain rows of CI stay on the spread bench's 30 samples, since 20 loop runs take about 4 hours of one thread.
 
 ## Overload and recovery
 
@@ -191,6 +212,8 @@ VINT is a parameter `{vint}` (default 1.5 V) of every short bench deck: ota, ota
 
 Every block row holds from VINT = 1.1 V to 2.0 V at tt, ss_cold and ff_hot, and the ota, cmp and pulse rows hold at ff_low (ff, 3.0 V, 85 C) at the upper end. The range falls 0.1 V short of 1.0 V at the lower end, and blocks/bias.spice cannot move that end, so the circuit is unchanged.
 
+The table lists the devices in the order in which their rows fail. By vds - vdsat alone, the sink cascode at ss_cold (1.14 V) leaves saturation just before the integrator's xmcascr at ff_hot (1.13 V), but a cascode in triode still passes its current, and the pulse row holds down to 1.05 V.
+
 | end | corner that binds | first device out of headroom | what happens |
 |---|---|---|---|
 | low, 1.1 V | ff_hot | integrator xmcascr (output cascode) at OUT = VINT - 0.6 V | vds - vdsat crosses zero at VINT = 1.13 V (tt 1.09, ss_cold 1.05): FOLDR sits at 0.37 to 0.41 V, set by the integrator's own xmcn, so OUT cannot go below about 0.5 V. OTA gain 65.5 dB at 1.1 V, 53.3 dB at 1.05 V. |
@@ -202,6 +225,23 @@ Every block row holds from VINT = 1.1 V to 2.0 V at tt, ss_cold and ff_hot, and 
 Iref is no limit: I+ - I- stays within 0.06 nA and the gain error within 0.08 % from 0.7 V to 2.5 V at every corner (iref_n's sink stack runs out below 0.7 V, iref_p's source stack above 2.5 V at ss_cold).
 
 The devices were read from a scratch operating point outside the project (/tmp/vint/op/gen.py: the schematic blocks, ngspice's `@n.X.nsg13_hv_Xmos[vsat]`, which is vds - vdsat of PSP), at 0.8 to 2.2 V.
+
+Node voltages at VINT = 1.5 V from the same operating point (V; vds - vdsat of the top segment of iref_n's sink and iref_p's source in the last two rows):
+
+| node | tt | ss_cold | ff_hot | ff_low |
+|---|---|---|---|---|
+| VCN (IBIAS) | 1.824 | 2.006 | 1.639 | 1.639 |
+| VCP | 1.323 | 0.770 | 1.879 | 1.279 |
+| SINK, with D high | 0.987 | 1.062 | 0.912 | 0.912 |
+| SOURCE, with D low | 2.362 | 1.971 | 2.757 | 2.158 |
+| integrator FOLDR, OUT = VINT - 0.6 V | 0.387 | 0.368 | 0.411 | 0.410 |
+| integrator VCN (its own xmcn) | 1.049 | 1.131 | 0.970 | 0.970 |
+| integrator TAIL | 2.001 | 2.152 | 1.851 | 1.851 |
+| comparator TAIL at balance | 2.276 | 2.387 | 2.164 | 2.164 |
+| iref_n xsink1 margin | 0.379 | 0.510 | 0.250 | 0.250 |
+| iref_p xsource1 margin | 0.455 | 0.607 | 0.307 | 0.306 |
+
+A change in blocks/bias.spice could only move the switch cascodes, which bind after the integrator at the lower end and after the comparator at the upper end. It would also cost headroom where it is thin: SINK sits 0.25 V above the edge of iref_n's sink stack at ff_hot, and xvcp runs in weak inversion, so a denser xvcp raises VCP by only n·kT/q·ln of the density ratio, about 35 to 50 mV for four times the width.
 
 ### Sweeps
 
