@@ -65,6 +65,24 @@ Below −125 nA and above +125 nA the counter reports over-range, with the sign 
 
 Every block row holds with VINT from 1.1 to 2.0 V at every corner, and the channel's own rows on iref, ota and cmp sit at both ends (vint_* in the results). At the lower end the integrator's output cascode meets its folding node, which the integrator's own bias holds at 0.37 to 0.41 V, once OUT swings 0.6 V below VINT. The OTA's gain there falls from 65.5 dB at 1.1 V to 53.3 dB at 1.05 V at ff_hot. At the upper end the comparator's tail device leaves saturation at ss_cold with 3.0 V: Δ is 89.6 mV at 2.0 V, but the decision delay grows from 391 ns to 583 ns at 2.1 V. The switch_pair cascodes bind only beyond these ends. The sweeps and the limiting device at each corner are in doc/review_runs.md.
 
+## Overload and recovery
+
+The sensor current reaches the loop through R_ISO and the sensor's own capacitance, so a step of the input arrives at SUM with R_ISO·C_sensor, 0.5 ms at tt, 0.73 ms at ss_cold and 0.33 ms at ff_hot with 5 nF. During an overload the electrode moves by ΔIin·R_ISO and stores that charge, and after the return it gives the charge back through R_ISO. The loop counts what R_ISO delivers, so the first windows after any step of the input read the sensor network's settling and not yet the new current.
+
+The overload bench drives the transistor loop from ±50 nA to ±150 nA for 200 cycles and back, with 1 µs edges. At tt and ss_cold the current through R_ISO stays near Iref for those 200 cycles and the loop keeps converting. At ff_hot the integrator leaves its band for the last 24 to 26 cycles and D holds its level. A review run at ±300 nA (`make overload300`) takes the integrator to its rails at tt and ss_cold as well, for 105 to 130 cycles, and D holds there too.
+
+| figure | ±150 nA, tt | ±150 nA, ss_cold | ±150 nA, ff_hot | ±300 nA, tt | ±300 nA, ss_cold |
+|---|---|---|---|---|---|
+| cycles with OUT more than 0.6 V from VINT | @O1 | @O2 | @O3 | 129 to 130 | 105 to 107 |
+| changes of D while OUT is out of its band | | | @O4 | 0 | 0 |
+| largest move of WE from VINT (mV) | @O5 | @O6 | @O7 | 33.5 | 36.3 |
+| cycles from the return to the next window's opening | @O8 | @O9 | @O10 | 416 to 422 | 381 to 384 |
+| that window against the current R_ISO delivered in it (nA) | @O11 | @O12 | @O13 | 0.12 to 0.45 | 0.29 |
+| that window against the base current (nA) | @O14 | @O15 | @O16 | 16.8 to 19.3 | 25.4 to 25.6 |
+| charge balance of that window against the base current (nA) | @O17 | @O18 | @O19 | 0.01 to 0.03 | 0.03 to 0.06 |
+
+The ±150 nA figures are from CI's run (README.md), each the worse of the two polarities, and the ±300 nA figures from `signoff sim signoff/ostium.toml overload --corner tt,ss_cold --at iin=-300n,300n -j 4 --out build/sim/overload300`. After the larger overload the loop needs 1.5 to 1.7 ms before D changes again, because the charge stored on the electrode and Cint leaves only at Iref less the base current. The charge balance, which adds back the charge on the electrode, gives the base current within 0.06 nA in every run, so no charge is lost in the overload. A host should therefore take the first window whose opening lies five R_ISO·C_sensor after the return, or after an over-range report, as the first right reading.
+
 ## Window counter
 
 The counter samples D on the falling edge of CLK, half a period after the decision flip-flop launches it, before any other use of D. A window opens on a rising edge of the sampled D. The first rising edge at least 2048 cycles later closes it, and `done` rises for one cycle with sum_d and cycles. That edge also opens the next window. If 4095 cycles pass without a closing edge, the counter reports over-range with D's level and starts counting again. RSTN clears the counter and its stored previous D, which resets high, so no window opens on the first cycle after reset. RSTN never reaches the loop, because a reset decision flip-flop would saturate the integrator and drag the electrode. In the conv_rstn run of the clean-clone CI runs (README.md) the transistor loop's decisions at +80 nA drive the counter's RTL with RSTN low for 1 ms in mid-window: the counter drops the window that opened at cycle 9, opens the next one eight cycles after the release and reports it within 0.11 nA, and the electrode moves by 0.06 mV from RSTN's fall to that window's close. The design review puts the drift with a reset decision flip-flop at about 41 mV a millisecond, a hand figure that no run here checks.

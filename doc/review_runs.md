@@ -306,3 +306,17 @@ The section ELECTRODE POTENTIAL RANGE of signoff/ostium.toml holds five rows at 
 The thinnest margin is the OTA gain at ff_hot and 1.1 V, 5.5 dB, which falls off by about 12 dB for each 50 mV lower.
 
 With the decks changed, `signoff sim signoff/ostium.toml iref pulse noise --corner tt,ss_cold,ff_hot -j 2` gave the README's figures: I+ - I- -0.97 to +1.13, -1.06 to +1.24 and -0.90 to +1.05 nA, Iref against IBIAS/8 -1.06 to +1.20, -1.20 to +1.18 and -0.96 to +1.20 %, pulse 0.175, 0.409 and 0.091 fC, noise 8.30 pA at tt.
+
+### The loop at both ends
+
+`make vint` runs `signoff sim signoff/ostium.toml conv --corner tt,ss_cold,ff_hot --at vint=1.1,2.0 --at iin=-80n,80n --out build/sim/vint`, here with -j 2. Rebuilt current / charge balance (nA), error limit 4 nA:
+
+| corner | -80 nA, 1.1 V | +80 nA, 1.1 V | -80 nA, 2.0 V | +80 nA, 2.0 V |
+|---|---|---|---|---|
+| tt | -80.0781 / -79.9765 | 79.8872 / 79.9732 | -80.0781 / -79.9836 (gmin) | 79.8872 / 79.9660 (gmin) |
+| ss_cold | -80.0781 / -80.0456 | 80.0781 / 80.0422 | -80.1527 / -80.0804 | 79.9808 / 80.0089 |
+| ff_hot | -80.0781 / -79.9398 | 79.8872 / 79.9363 | -80.0781 / -79.9459 | 79.8872 / 79.9301 |
+
+Every run ended with no stray change of D and no flip rerun (one restart in each tt run at +80 nA), at 37 to 48 cycles a minute. The largest error is 0.153 nA, at ss_cold, -80 nA and 2.0 V, in a window of 262 cycles.
+
+At tt and 2.0 V both runs stopped before the loop: the second operating point of the equilibrium deck (after `alterparam cancel`) failed every gmin and source step, and the transient op left SUM at 2.0151 V with -494 nA in the OTA (-80 nA) and at 0.4897 V with +258 nA (+80 nA), which ostium/transient.py refuses. A copy of that deck with `gmin=1e-15` in its `.option` line converged without a stepping failure to SUM = 1.99996 V with -3.5e-5 nA left in both runs. The figures marked gmin come from a scratch configuration that runs `python3 -m ostium.transient conv --options 'method=gear reltol=1e-4 chgtol=1e-15 cshunt=1e-15 gmin=1e-15'`, whose first attempt the equilibrium deck shares, at tt and 2.0 V.
