@@ -41,14 +41,14 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 | VDDD | supply | 1.08 to 1.32 V | flip-flop, last comparator inverter, level-shifter input |
 | VSS | ground | 0 | one ground for both domains |
 | IBIAS | current in | 1 µA | reference current, sunk into an NMOS diode |
-| VINT | analog in | 1.5 V in every bench | electrode potential, OTA and comparator reference |
+| VINT | analog in | 1.1 to 2.0 V | electrode potential, OTA and comparator reference (1.5 V in the benches unless a row sets it) |
 | WE | analog | VINT + Iin·R_ISO | working electrode |
 | CLK | logic in | 250 kHz | 50 % duty |
 | D | logic out | | latched decision, to the window counter |
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, and clean-clone runs of 87aa4ae, c57da84 and 8574b80 gave the same figures; the two reset rows come from the runs of c57da84 and 8574b80, which gave the same values. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` in a clean clone of commit 95e46a2, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum. The rows of the specification's table and the own rows that were there before gave the same figures as the earlier clean-clone runs of 5a7ec49, 87aa4ae, c57da84 and 8574b80, except the model's rows, whose model now holds more measured effects.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -60,8 +60,8 @@ The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, a
 | I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -0.97 to +1.13 | -1.06 to +1.24 | -0.90 to +1.05 | x+s | iref |
 | input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 8.3 | | | x+s | noise |
 | analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 22.3 | | | x+s | power |
-| model against transistors at -80 / 0 / +80 nA | ≤ 2 nA | 0.00 / 0.00 / 0.00 | | | m, x+s | agreement |
-| INL on the model, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0065 | 0.0065 | 0.0065 | m | model |
+| model against transistors at -80 / 0 / +80 nA | ≤ 2 nA | 0.00 / 0.00 / 0.17 | | | m, x+s | agreement |
+| INL on the model with the charge per pulse, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0082 | 0.0087 | 0.0069 | m | model |
 | window counter bench, failures | 0 | 0 | | | RTL | logic |
 | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | route and DRC violations | 0 | 0 | | | routed block | flow |
@@ -74,8 +74,16 @@ The figures below come from `bash .ci/run` in a clean clone of commit 5a7ec49, a
 | first window after that reset, \|error\| (own row, review R5) | ≤ 4 nA | 0.11 | | | x+s, RTL | conv_rstn |
 | conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.48 to +0.56 | | | m, x+s | spread |
 | conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.20 to +1.06 | | | m, x+s | spread |
+| changes of D in the compared window, model against transistors, at -80 / 0 / +80 nA (own row) | ≤ 10 % | 0.0 / 4.1 / 0.0 | | | m, x+s | agreement |
+| first window after 200 cycles at -150 / +150 nA, against the current R_ISO delivered (own row) | ≤ 4 nA | 0.16 / 0.12 | 0.39 / 0.14 | 0.04 / 0.25 | x+s | overload |
+| changes of D while OUT is out of its band in that overload, -150 / +150 nA (own row) | 0 | | | 0 / 0 | x+s | overload |
+| I+ - I- at VINT 1.1 / 2.0 V (own row) | within ±3 nA | -0.01 / -0.01 | -0.01 / -0.01 | -0.01 / -0.02 | x+s | iref |
+| Iref against IBIAS/8 at VINT 1.1 / 2.0 V (own row) | within ±2 % | +0.03 / +0.03 | -0.05 / -0.06 | +0.08 / +0.08 | x+s | iref |
+| OTA DC gain at VINT 1.1 / 2.0 V (own row) | ≥ 60 dB | 76.2 / 84.7 | 83.4 / 83.2 | 65.5 / 85.4 | x | ota |
+| loop phase margin at VINT 1.1 / 2.0 V (own row) | ≥ 60 deg | 89.7 / 90.0 | 81.5 / 82.0 | 104.9 / 105.1 | x+s | ota |
+| hysteresis Δ at VINT 1.1 / 2.0 V (own row) | 60 to 150 mV | 109.5 / 109.3 | 91.1 / 89.6 | 122.8 / 122.6 | x | cmp |
 
-The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.09 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.50, 2.98 and 2.07 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The loop runs went at 38 to 58 cycles a minute on one thread, and the whole conversion ran 2127 cycles at 48.6 cycles a minute, about 44 minutes, which is why signoff/ostium.toml sets patience = 3. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
+The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance now takes Cint and the capacitance at SUM from the same run (2.752 and 2.310 pF at ss_cold), which moved this balance from the 80.09 nA that the nominal 2.5 pF gave, and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.50, 2.98 and 2.07 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The whole conversion ran 2159 cycles at 36.5 cycles a minute, 59 minutes, beside the rest of the run, and the other loop runs went at 19 to 38 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 11 to 36 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
 
 Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 
@@ -99,7 +107,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 52, 51, 50 and 59 minutes in the four clean-clone runs that passed, on 8 cores, most of it the whole conversion.
+A whole `bash .ci/run` took 61 minutes in the clean-clone run of 95e46a2 on 8 cores, and 6.7 CPU-hours (23,644 s of user and 326 s of system time, 6.5 cores on average, from `/usr/bin/time -v`). The converter's configuration took 60 minutes of it, and the drawn cells' five configurations ran beside it in its first 8 minutes. The whole conversion sets that length: it starts with the converter's first runs and ran 2159 cycles at 36.5 cycles a minute, so the run ended within two minutes of it. The loop transients' own analysis time was 137 minutes for the nine conv runs, 95 minutes for the six overload runs, 59 minutes for the whole conversion, 20 minutes for conv_rstn and 3 minutes for power, as the runs print it (simulator_seconds), and the three agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. A machine with 2 cores must run the same 6.7 CPU-hours, which does not fit CI's 120 minutes.
 
 The datasheet is doc/datasheet.md.
 

@@ -63,7 +63,7 @@ Below −125 nA and above +125 nA the counter reports over-range, with the sign 
 
 ## Electrode potential range
 
-Every block row holds with VINT from 1.1 to 2.0 V at every corner, and the channel's own rows on iref, ota and cmp sit at both ends (vint_* in the results). At the lower end the integrator's output cascode meets its folding node, which the integrator's own bias holds at 0.37 to 0.41 V, once OUT swings 0.6 V below VINT. The OTA's gain there falls from 65.5 dB at 1.1 V to 53.3 dB at 1.05 V at ff_hot. At the upper end the comparator's tail device leaves saturation at ss_cold with 3.0 V: Δ is 89.6 mV at 2.0 V, but the decision delay grows from 391 ns to 583 ns at 2.1 V. The switch_pair cascodes bind only beyond these ends. The sweeps and the limiting device at each corner are in doc/review_runs.md.
+Every block row holds with VINT from 1.1 to 2.0 V at every corner, and the channel's own rows on iref, ota and cmp sit at both ends (vint_* in the results). At the lower end the integrator's output cascode meets its folding node, which the integrator's own bias holds at 0.37 to 0.41 V, once OUT swings 0.6 V below VINT. The OTA's gain there falls from 65.5 dB at 1.1 V to 53.3 dB at 1.05 V at ff_hot. At the upper end the comparator's tail device leaves saturation at ss_cold with 3.0 V: Δ is 89.6 mV at 2.0 V, but the decision delay grows from 391 ns to 583 ns at 2.1 V. The switch_pair cascodes bind only beyond these ends, and the steered charge per pulse stays at or below 0.15 fC at 1.1 V and 0.70 fC at 2.0 V (ss_cold), within its 2 fC. The whole loop at −80 and +80 nA rebuilds each current within 0.16 nA at both ends and every corner (`make vint`, with the tt runs at 2.0 V made again after the equilibrium fix in doc/failures.md). The sweeps, the loop runs and the limiting device at each corner are in doc/review_runs.md.
 
 ## Overload and recovery
 
@@ -73,15 +73,15 @@ The overload bench drives the transistor loop from ±50 nA to ±150 nA for 200 c
 
 | figure | ±150 nA, tt | ±150 nA, ss_cold | ±150 nA, ff_hot | ±300 nA, tt | ±300 nA, ss_cold |
 |---|---|---|---|---|---|
-| cycles with OUT more than 0.6 V from VINT | @O1 | @O2 | @O3 | 129 to 130 | 105 to 107 |
-| changes of D while OUT is out of its band | | | @O4 | 0 | 0 |
-| largest move of WE from VINT (mV) | @O5 | @O6 | @O7 | 33.5 | 36.3 |
-| cycles from the return to the next window's opening | @O8 | @O9 | @O10 | 416 to 422 | 381 to 384 |
-| that window against the current R_ISO delivered in it (nA) | @O11 | @O12 | @O13 | 0.12 to 0.45 | 0.29 |
-| that window against the base current (nA) | @O14 | @O15 | @O16 | 16.8 to 19.3 | 25.4 to 25.6 |
-| charge balance of that window against the base current (nA) | @O17 | @O18 | @O19 | 0.01 to 0.03 | 0.03 to 0.06 |
+| cycles with OUT more than 0.6 V from VINT | 0 | 0 | 24 to 26 | 129 to 130 | 105 to 107 |
+| changes of D while OUT is out of its band | | | 0 | 0 | 0 |
+| largest move of WE from VINT (mV) | 13.0 | 17.0 | 9.5 | 33.5 | 36.3 |
+| cycles from the return to the next window's opening | 35 to 37 | 1 to 8 | 73 to 74 | 416 to 422 | 381 to 384 |
+| that window against the current R_ISO delivered in it (nA) | 0.16 | 0.39 | 0.25 | 0.12 to 0.45 | 0.29 |
+| that window against the base current (nA) | 25.6 | 35.9 | 11.5 | 16.8 to 19.3 | 25.4 to 25.6 |
+| charge balance of that window against the base current (nA) | 0.03 | 0.06 | 0.05 | 0.01 to 0.03 | 0.03 to 0.06 |
 
-The ±150 nA figures are from CI's run (README.md), each the worse of the two polarities, and the ±300 nA figures from `signoff sim signoff/ostium.toml overload --corner tt,ss_cold --at iin=-300n,300n -j 4 --out build/sim/overload300`. After the larger overload the loop needs 1.5 to 1.7 ms before D changes again, because the charge stored on the electrode and Cint leaves only at Iref less the base current. The charge balance, which adds back the charge on the electrode, gives the base current within 0.06 nA in every run, so no charge is lost in the overload. A host should therefore take the first window whose opening lies five R_ISO·C_sensor after the return, or after an over-range report, as the first right reading.
+The ±150 nA figures are from CI's run (README.md), the ±300 nA figures from `signoff sim signoff/ostium.toml overload --corner tt,ss_cold --at iin=-300n,300n -j 4 --out build/sim/overload300`, and a single figure is the worse of the two polarities. After the larger overload the loop needs 1.5 to 1.7 ms before D changes again, because the charge stored on the electrode and Cint leaves only at Iref less the base current. The charge balance, which adds back the charge on the electrode, gives the base current within 0.06 nA in every run, so no charge is lost in the overload. A host should therefore take the first window whose opening lies five R_ISO·C_sensor after the return, or after an over-range report, as the first right reading.
 
 ## Window counter
 
@@ -99,8 +99,15 @@ Each figure says where it comes from: **x** is the extracted layout of the drawn
 | conversion error, whole conversion | 2048 cycles at +50 nA, tt | | 0.01 | | nA | x+s | conv_full |
 | conversion offset | 30 samples at tt, mean ± 3σ | −0.48 | +0.04 | +0.56 | nA | m | spread |
 | conversion gain error | 30 samples at tt, mean ± 3σ | −1.20 | −0.07 | +1.06 | % | m | spread |
-| INL | ±100 nA, mean of 16 conversions at 101 inputs, three corners | | 0.0065 | 0.0065 | nA | m | model |
-| model against transistors | same state and window, −80, 0 and +80 nA, tt | | 0.00 | 0.00 | nA | m, x+s | agreement |
+| INL | ±100 nA, mean of 16 conversions at 101 inputs, with the charge per pulse, three corners | 0.0069 | 0.0082 | 0.0087 | nA | m | model |
+| model against transistors | same state and window, −80, 0 and +80 nA, tt | 0.00 | 0.00 | 0.17 | nA | m, x+s | agreement |
+| changes of D, model against transistors | the same windows | 0.0 | 4.1 at 0 nA | 4.1 | % | m, x+s | agreement |
+| conversion offset on the transistor loop | charge balance, 10 samples at tt, mean ± 3σ | −0.46 | +0.07 | +0.60 | nA | x+s | make loopspread |
+| conversion gain error on the transistor loop | the same samples at 0 and +80 nA, mean ± 3σ | −1.08 | −0.03 | +1.02 | % | x+s | make loopspread |
+| conversion error at both ends of the VINT range | VINT 1.1 and 2.0 V, −80 and +80 nA, three corners | 0.02 | 0.11 | 0.15 | nA | x+s | make vint |
+| first window after an overload, against the current R_ISO delivered | 200 cycles at ±150 nA, back to ±50 nA, three corners | 0.04 | 0.16 | 0.39 | nA | x+s | overload |
+| the same window against the base current | sensor network's settling included | 10.8 | 25.6 | 35.9 | nA | x+s | overload |
+| largest move of WE from VINT in that overload | three corners | 9.4 | 13.0 | 17.0 | mV | x+s | overload |
 | hysteresis Δ | three corners | 91.1 | 109.4 | 122.7 | mV | x | cmp |
 | hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ | 80.4 | | 133.5 | mV | x | cmp |
 | comparator decision delay | 20 mV overdrive, three corners | 371 | 384 | 387 | ns | x | cmp |

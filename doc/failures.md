@@ -53,9 +53,12 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Window error taken as one count.** A model test first claimed that a 256-cycle window rebuilds a constant current within one count, and it failed at -99, 1 and 62.5 nA. A window closes up to one integrator step, (Iref + |Iin|)·Tclk, away from the integrator state where it opened, so the bound is (Iref + |Iin|)/N. The test uses that bound.
 
 - **Start from a unity-gain solution that carried current.** The first start of the loop from its own instance closed OUT to SUM through 1 Ω and read SUM from that solution. The OTA then carried the input and the steered current through the resistor, and SUM sat 1.1 mV below its balance at +80 nA (1.49884 against 1.49998 V at tt), which would have charged the 5 nF electrode by 5.7 pC, some 5 nA in the first window. A bench current source on SUM now cancels the current that a first solution finds, and the second solution is read, with less than 0.5 nA left in the OTA. At -80 nA the 1 Ω path stopped the first time step with "timestep too small"; the resistor is now 1 kΩ, and only the solution at t = 0 is read.
+- **Equilibrium lost at the upper end of VINT.** At tt and VINT = 2.0 V the equilibrium's second solution failed every gmin and source step, and the transient solution that followed left 258 nA in the OTA with SUM at 0.49 V (`make vint`). The driver's check on the OTA's current stopped both runs. The equilibrium deck now sets gmin to 1e-15 S, as the ota bench does, and both runs gave 1.99996 V.
 - **Pieces of a mismatch sample must share a seed.** A scratch run of the equilibrium and three pieces without the header's seed drew a new instance in every ngspice run, and SUM's mean moved by 1.6 mV from one piece to the next. With the seed of the header, as signoff writes it, the equilibrium (1.49907 V) and the pieces' means (1.49894, 1.49905, 1.49905 V) belong to one instance.
 - **Overload that never left the band.** A first overload bench required OUT to leave a 0.6 V band during 200 cycles at ±150 nA and stopped at tt, because R_ISO and the 5 nF sensor pass a step with a time constant of 0.5 ms, so the current through R_ISO reached only about 130 nA. The bench now reports the cycles out of the band and counts the changes of D only where there are any (ff_hot).
 - **First window after an overload against the applied current.** The first window after the return read 74.81 nA at tt with +50 nA applied (`signoff sim signoff/ostium.toml overload --corner tt --at iin=150n`), and 10.8 to 35.9 nA off at the three corners. The sensor capacitor gives back its overload charge through R_ISO during that window, and against the current that R_ISO delivered the window is within 0.39 nA. The overload_window row holds the window against that delivered current, and the datasheet gives the sensor network's settling.
+
+- **Whole conversion slowed by its own slots.** With the converter's run given ten slots on eight cores, so that the whole conversion starts with the first runs, a clean-clone CI run had the whole conversion at 20 cycles a minute after 18 minutes, with the drawn cells' runs and two loop runs of a review beside it, which would have taken it past 100 minutes. That run was stopped. Every long command bench but the whole conversion now runs at nice 10, so the whole conversion keeps a core.
 
 ## Model
 
