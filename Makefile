@@ -101,7 +101,8 @@ leadin: gmid layout extract
 iref300: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml iref --corner $(CORNER) --samples 300 --out build/sim/iref300
 
-# Ten mismatch samples of the transistor loop at 0 and +80 nA, and the model's spread on the same seeds.
+# Ten mismatch samples of the transistor loop at 0 and +80 nA, each pair one instance, and the model's
+# spread bench on ten samples, whose block benches take draws of their own.
 loopspread: gmid layout extract
 	$(SIGNOFF) sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n --out build/sim/loopspread
 	$(PYTHON) -m ostium.loopspread build/sim/loopspread/spec/conv | tee build/sim/loopspread/spread.txt

@@ -60,6 +60,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Whole conversion slowed by its own slots.** With the converter's run given ten slots on eight cores, so that the whole conversion starts with the first runs, a clean-clone CI run had the whole conversion at 20 cycles a minute after 18 minutes, with the drawn cells' runs and two loop runs of a review beside it, which would have taken it past 100 minutes. That run was stopped. Every long command bench but the whole conversion now runs at nice 10, so the whole conversion keeps a core.
 
+- **Plain runs counted as samples.** The first ostium/loopspread.py took every run whose header named a seed as a mismatch sample, but signoff writes a seed into the plain runs' headers too, so `python3 -m ostium.loopspread build/sim/loopspread/spec/conv` stopped with "seed 1: two runs at 0 nA". It now takes only runs whose header loads the kit's mismatch libraries, and a test holds a plain run with a seed.
+
 ## Model
 
 - **No load at OUT.** The model's comment said OUT's load only shapes the OTA's fast response. The OTA also charges about 66 fF at OUT (the comparator, FB's plate and the wiring), which sends more of each steered step through R_ISO, and the transistors' ramp was 0.76 % smaller than the model's. The passives bench now measures c_out and the model holds it.
