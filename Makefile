@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all gmid layout extract figures plots unit signoff test conv flow leadin iref300 loopspread vint overload300 crossings bench clean
+.PHONY: all gmid layout extract figures plots unit signoff test conv flow leadin iref300 loopspread vint overload300 overload_long headroom crossings bench clean
 
 KLAYOUT ?= klayout
 CELLS := $(basename $(notdir $(wildcard layout/*.py)))
@@ -54,7 +54,8 @@ plots: gmid layout extract
 	OSTIUM_KEEP_TRACES=1 $(SIGNOFF) sim signoff/ostium.toml power --corner tt --out build/sim/plots_loop
 	PYTHONPATH=. $(PYTHON) doc/plots.py --model-log build/sim/plots_model/spec/model/tt/command.log \
 		--model-run "model bench of make plots at tt" \
-		--traces build/sim/plots_loop/spec/power/tt --noise build/sim/plots_noise/spec/noise/tt | tee build/sim/plots.txt
+		--traces build/sim/plots_loop/spec/power/tt --noise build/sim/plots_noise/spec/noise/tt > build/sim/plots.txt
+	cat build/sim/plots.txt
 
 # TESTS
 unit:
@@ -105,12 +106,30 @@ iref300: gmid layout extract
 # spread bench on ten samples, whose block benches take draws of their own.
 loopspread: gmid layout extract
 	$(SIGNOFF) sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n --out build/sim/loopspread
-	$(PYTHON) -m ostium.loopspread build/sim/loopspread/spec/conv | tee build/sim/loopspread/spread.txt
+	$(PYTHON) -m ostium.loopspread build/sim/loopspread/spec/conv > build/sim/loopspread/spread.txt
+	cat build/sim/loopspread/spread.txt
 	$(SIGNOFF) sim signoff/ostium.toml spread --corner tt --samples 10 --out build/sim/loopspread_model
 
 # An overload twice as large, which takes the integrator out of its band at tt and ss_cold too.
 overload300: gmid layout extract
 	$(SIGNOFF) sim signoff/ostium.toml overload --corner tt,ss_cold --at iin=-300n,300n --out build/sim/overload300
+
+# 1000 cycles at +-300 nA, beyond the references, on the transistor loop and on the model beside it,
+# and the model's over-range report at both ends of the VINT range (doc/review_runs.md).
+overload_long: gmid layout extract
+	$(SIGNOFF) sim benches/overload_long.toml overload_long --corner tt --at iin=-300n,300n -j 2 --out build/sim/overload_long
+	$(SIGNOFF) sim benches/overload_long.toml model_overload_long --corner tt --at iin=-300n,300n --out build/sim/overload_long_model
+	$(SIGNOFF) sim benches/overload_long.toml model_over_range --corner tt,ss_cold,ff_hot --at iin=-200n,200n \
+		--at vint=$(VINT_LOW),$(VINT_HIGH) --out build/sim/over_range_model
+
+# vds - vdsat of the devices that bound the electrode potential range (doc/review_runs.md), read from
+# the schematic, whose device names the probes need.
+HEADROOM_VINT := 0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,2.0,2.1,2.2
+
+headroom: gmid layout extract
+	$(SIGNOFF) sim benches/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 2 --at vint=$(HEADROOM_VINT) --out build/sim/headroom
+	$(PYTHON) -m ostium.headroom build/sim/headroom > build/sim/headroom/headroom.txt
+	cat build/sim/headroom/headroom.txt
 
 crossings: gmid layout extract
 	$(SIGNOFF) sim benches/crossings.toml ota cmp iref pulse --corner ss_cold,ff_low,ss_bcs,ff_wcs --samples 0 --out build/sim/crossings

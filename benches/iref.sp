@@ -6,6 +6,7 @@ ostium iref bench: I+ and I- into SUM held at VINT, imbalance and gain
 .param vint=1.5
 .param dlevel=0
 
+.include ../blocks/bias_shared.spice
 .include ../blocks/bias.spice
 .include ../blocks/iref_n.spice
 .include ../blocks/iref_p.spice
@@ -27,18 +28,19 @@ vdecision decision 0 {dlevel*vddd}
 rdecision decision d 1k
 * STARTING GUESSES
 * Newton needs them on the nanoampere gate lines, and the level shifter latch follows D through alterparam and reset.
-.nodeset v(ibias)=1.85 v(xbias.gb)=0.85 v(xbias.gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
+.nodeset v(ibias)=1.85 v(gb)=0.85 v(gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
 .nodeset v(xswitch.shifta)={vdd*(1-dlevel)} v(xswitch.shiftb)={vdd*dlevel} v(xswitch.dhigh)={vdd*dlevel} v(xswitch.dlow)={vdd*(1-dlevel)}
 vsum sumforce 0 {vint}
 rsum sumforce sum 1k
 
 * DEVICE UNDER TEST
-xbias vdda 0 ibias iota icmp feed vcp bias
+xbias_shared vdda 0 ibias gb gpb vcp bias_shared
+xbias vdda 0 ibias gb gpb vcp iota icmp feed bias
 xirefn 0 ibias feed sink second iref_n
 xirefp vdda second source iref_p
 xswitch vdda vddd 0 d sum sink source ibias vcp switch_pair
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gmin=1e-15
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 ostium input-referred current noise, an estimate from .noise in both switch states
+.include ../blocks/bias_shared.spice
 .include ../blocks/bias.spice
 .include ../blocks/integrator.spice
 .include ../blocks/riso.spice
@@ -42,7 +43,7 @@ vsense out fb 0
 hsense sense 0 vsense 1
 
 * STARTING GUESSES
-.nodeset v(ibias)=1.85 v(xcore.xbias.gb)=0.85 v(xcore.xbias.gpb)={vdd-0.95}
+.nodeset v(ibias)=1.85 v(xcore.gb)=0.85 v(xcore.gpb)={vdd-0.95}
 .nodeset v(xcore.vcp)={vdd-2} v(xcore.ifeed)=1.3 v(xcore.gp)={vdd-1.3}
 .nodeset v(xcore.xswitch_pair.shifta)={vdd*(1-decision)} v(xcore.xswitch_pair.shiftb)={vdd*decision}
 

@@ -1,4 +1,5 @@
 ostium integrator, OTA gain and loop stability
+.include ../blocks/bias_shared.spice
 .include ../blocks/bias.spice
 .include ../blocks/integrator.spice
 .include ../blocks/riso.spice
@@ -54,7 +55,7 @@ vdecision dq_source 0 {vddd}
 rdecision dq_source dq 1k
 xcore vdda vddd 0 ibias vint we sum out fb dq cmp ostium_core
 lfeed out sum 1e15
-.nodeset v(ibias)=1.85 v(xcore.xbias.gb)=0.85 v(xcore.xbias.gpb)={vdd-0.95}
+.nodeset v(ibias)=1.85 v(xcore.gb)=0.85 v(xcore.gpb)={vdd-0.95}
 .nodeset v(xcore.vcp)={vdd-2} v(xcore.ifeed)=1.3 v(xcore.gp)={vdd-1.3}
 .nodeset v(xcore.xswitch_pair.shifta)=0 v(xcore.xswitch_pair.shiftb)={vdd}
 

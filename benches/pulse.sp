@@ -7,6 +7,7 @@ ostium pulse bench: net charge per steered pulse into SUM held at VINT
 .param dstart=0
 .param background={dstart*vddd} pulse={(1-dstart)*vddd}
 
+.include ../blocks/bias_shared.spice
 .include ../blocks/bias.spice
 .include ../blocks/iref_n.spice
 .include ../blocks/iref_p.spice
@@ -37,13 +38,14 @@ vsum sumforce 0 {vint}
 rsum sumforce sum 1k
 
 * DEVICE UNDER TEST
-xbias vdda 0 ibias iota icmp feed vcp bias
+xbias_shared vdda 0 ibias gb gpb vcp bias_shared
+xbias vdda 0 ibias gb gpb vcp iota icmp feed bias
 xirefn 0 ibias feed sink second iref_n
 xirefp vdda second source iref_p
 xswitch vdda vddd 0 d sum sink source ibias vcp switch_pair
 
 * STARTING GUESSES
-.nodeset v(ibias)=1.85 v(xbias.gb)=0.85 v(xbias.gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
+.nodeset v(ibias)=1.85 v(gb)=0.85 v(gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
 .nodeset v(xswitch.shifta)={vdd*(1-dstart)} v(xswitch.shiftb)={vdd*dstart} v(xswitch.dhigh)={vdd*dstart} v(xswitch.dlow)={vdd*(1-dstart)}
 
 .option method=gear reltol=1e-4

@@ -1,8 +1,10 @@
 .subckt ostium_core VDDA VDDD VSS IBIAS VINT WE SUM OUT FB DQ CMP
 
 * BIAS
-* IBIAS is also the NMOS cascode gate line.
-xbias VDDA VSS IBIAS IOTA ICMP IFEED VCP bias
+* IBIAS is also the NMOS cascode gate line. bias_shared holds the diodes and the reference leg, and
+* the channel's bias holds its own output units from GB and GPB.
+xbias_shared VDDA VSS IBIAS GB GPB VCP bias_shared
+xbias VDDA VSS IBIAS GB GPB VCP IOTA ICMP IFEED bias
 
 * INTEGRATOR
 xriso WE SUM VSS riso
@@ -29,6 +31,10 @@ xcwiota IOTA VSS cparasitic c=5f
 xcwicmp ICMP VSS cparasitic c=5f
 xcwdq DQ VSS cparasitic c=5f
 xcwcmp CMP VSS cparasitic c=5f
+xcwvcn IBIAS VSS cparasitic c=10f
+xcwgb GB VSS cparasitic c=20f
+xcwgpb GPB VDDA cparasitic c=10f
+xcwvcp VCP VSS cparasitic c=10f
 .ends
 
 .subckt ostium VDDA VDDD VSS IBIAS VINT WE CLK D

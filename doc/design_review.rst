@@ -50,7 +50,7 @@ No limit of the specification was eased.
      - Starting SUM at VINT charges the 5 nF electrode by the OTA offset, 2.5 nA per mV in the first window.
      - costs accuracy
      - Each loop run first solves the instance's own integrator in unity gain, with a bench resistor from OUT to SUM and the OTA's current cancelled, and starts SUM there. The first design used a unity-gain copy of the integrator, whose own mismatch draw kept the loop benches from running samples.
-     - ostium/transient.py (find_equilibrium), benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), both 0.0000 nA at tt, recorded in doc/review_runs.md
+     - ostium/transient.py (find_equilibrium), benches/loop_start.spice; bench conv_leadin, windows after 64 and 900 lead-in cycles of one run (make leadin), both 0.0000 nA at tt, recorded in doc/review_runs.md; make loopspread, whose script fails a mismatch sample whose rebuilt current lies more than one integrator step from its charge balance (V5)
    * - R8
      - R_ISO range ignored rhigh's temperature coefficient: 65 kOhm at ff_hot, 144 kOhm at ss_cold.
      - costs margin
@@ -114,15 +114,15 @@ The runs named below are recorded in doc/review_runs.md, and the figures of CI's
      - None in the loop, because R_ISO and the sensor are specified. The datasheet gives the settling, and the first window is held against the current that R_ISO delivered in it. A review run at +-300 nA takes the integrator out of its band at tt and ss_cold as well.
      - bench overload, own rows overload_window (every corner, +-150 nA) and overload_hold (ff_hot, D holds while OUT is out of its band); make overload300
    * - S2
-     - Electrode potential: VINT was 1.5 V in every bench. At VINT = 1.0 V the OTA's gain at OUT = VINT - 0.6 V fell to 46 to 55 dB, because the output cascode meets the folding node, which the integrator's own bias holds at 0.37 to 0.41 V. At 2.2 V the comparator's tail leaves saturation at ss_cold.
+     - Electrode potential: VINT was 1.5 V in every bench. At VINT = 1.0 V the OTA's gain at OUT = VINT - 0.6 V fell to 46 to 55 dB, because the output cascode meets the folding node, which the integrator's own bias holds at 0.37 to 0.41 V. At 2.2 V the comparator bench fails at ss_cold.
      - limits the sensors the channel can bias
-     - None to the drawn cells: the range is stated as 1.1 to 2.0 V, where every block row holds at every corner. The switch_pair cascodes' gate lines bind only below 1.1 V, so a change to the bias block would not widen it.
-     - VINT a parameter of every bench; own rows vint_* at 1.1 and 2.0 V on iref, ota and cmp at every corner; make vint (loop at both ends)
+     - None to the drawn cells: the range is stated as 1.1 to 2.0 V, where every block row holds at every corner. Inside it some devices reach vds = vdsat at one corner (make headroom): the integrator's output cascode at 1.13 V and the sink cascode at 1.14 V at the low end, and at ss_cold the source cascode at 1.88 V and the comparator's tail at 1.92 V (INN at VINT + 0.5 V) or 1.98 V (at balance) at the high end. A cascode or tail just out of saturation still passes its current, and the rows at both ends hold. A change to the bias block would move only the switch cascodes, which bind after the integrator at the low end and beside the comparator at the high end.
+     - VINT a parameter of every bench; own rows vint_* at 1.1 and 2.0 V on iref, ota and cmp at every corner, the mismatch rows with 30 samples (V4); make vint (loop at both ends); make headroom
    * - S3
      - Loop under mismatch: the unity-gain copy of the integrator that set SUM's start took a mismatch draw of its own, so the loop benches ran no samples and the conversion's offset and gain spread were the model's alone. The charge balance used a nominal 2.5 pF, which carries up to 0.09 nA at ss_cold and ff_hot.
      - spread figures of the model alone
      - The loop starts from its own instance in unity gain, with the OTA's current cancelled. The balance takes Cint and the capacitance at SUM from the passives bench on the same netlist and corner, adds the SUM term and prints its remaining bound.
-     - tests/test_transient.py (corner Cint recovers a current that 2.5 pF misses by more than 0.005 nA); make loopspread against the spread bench
+     - tests/test_transient.py (corner Cint recovers a current that 2.5 pF misses by more than 0.005 nA); make loopspread against the spread bench, which also fails a sample whose rebuilt current lies more than one integrator step from its balance (V5)
    * - S4
      - The model held no charge per steered pulse, so its INL was window quantisation alone and the datasheet's bow was a hand estimate. It also had no load at OUT, its OTA offset was taken at balance only, and its comparator delay came from a step and not from the loop's ramp.
      - model figures miss measured errors
@@ -138,3 +138,45 @@ The runs named below are recorded in doc/review_runs.md, and the figures of CI's
      - CI time
      - The converter's run gets ten slots, so the whole conversion starts with the first runs; its bench's time limit is 40 minutes times the patience of 3.
      - Makefile (OSTIUM_SLOTS); the clean-clone CI time in README.md
+
+Review of the channel's limits
+------------------------------
+
+The overload, electrode-range, loop-spread and model work above was read again against the code, benches and documents, by hand and with no simulation.
+Five faults were shown, each with its failing case, and the fixes below came with the bias and R_ISO drawn.
+The runs named here are recorded in doc/review_runs.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - +200 nA held at tt: once OUT is at its rail, SUM is no longer held and the electrode climbs at (Iin - Iref)/C_sensor, 15 mV/ms (35 mV/ms at 300 nA). After the return the charge leaves only at Iref less the base current, so D stays held for milliseconds, and a window opening five R_ISO·C_sensor after the return, as the datasheet advised, reads several nA high.
+     - wrong readings after a gas event
+     - The model clips OUT at the swing measured by its passives bench, so its electrode drifts beyond Iref. The datasheet states the drift and times the first right reading from the first change of D after the return.
+     - make overload_long (+-300 nA for 1000 cycles at tt on the transistor loop and on the model; the model's +-200 nA for 4096 cycles at VINT 1.1 and 2.0 V at every corner), recorded in doc/review_runs.md; tests/test_overload.py (drift at the rail), tests/test_model.py (clipped OUT)
+   * - V2
+     - The overload's balance and the delivered-current reference both covered only the first window after the return, so charge lost while OUT was at its rail (through a junction, say) would only delay the loop and both figures would still read the base current.
+     - claim unbacked
+     - The overload bench also balances the charge from the last rising edge of D before the step to the close of that window, against the mean applied input over the span.
+     - own row overload_span (every corner, +-150 nA, within 0.12 nA); tests/test_overload.py (span, mean input, balance with the electrode's charge)
+   * - V3
+     - The agreement bench drew seeded input noise on its model side against a noiseless transistor transient; a 15 uV change of drift moved the model's count of changes of D at 0 nA by 10.
+     - toggle row rests on one noise seed
+     - The agreement bench runs its model side without input noise.
+     - own row toggle_agreement (tt, -80, 0 and +80 nA); tests/test_agreement.py
+   * - V4
+     - The mismatch rows ran only at VINT 1.5 V, and within the stated range the comparator tail (ss_cold, from 1.92 V), the source cascode (ss_cold, 1.88 V) and the sink cascode (ss_cold, 1.14 V) reach vds = vdsat; the table of those devices came from a script outside the project, and S2 said otherwise.
+     - range claim unbacked
+     - The imbalance, reference gain, Delta and SUM - VINT rows run with 30 samples at both ends of the range at every corner. The operating point behind the table is a make target, and S2 and the datasheet follow its table.
+     - own rows vint_iref_imbalance, vint_reference_gain, vint_hysteresis and vint_electrode_offset (30 samples, every corner, VINT 1.1 and 2.0 V); make headroom (benches/headroom.sp, ostium/headroom.py, tests/test_headroom.py)
+   * - V5
+     - The start's hazard is the OTA offset (sigma about 1.6 mV, some 4 nA sigma in a first window), but make leadin ran at nominal tt and make loopspread read only the charge balance, which adds the electrode's charge back and so cannot see a wrong start.
+     - a wrong start would pass
+     - ostium/loopspread.py reads each run's rebuilt current too and fails where it lies more than one integrator step, (Iref + abs(Iin))/N, from the balance.
+     - tests/test_loopspread.py (within one step passes, beyond it in either direction fails, the bound grows with the input, a log without the rebuilt current fails); make loopspread

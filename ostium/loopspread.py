@@ -20,13 +20,27 @@ class SpreadError(RuntimeError):
 
 
 def read_run(folder):
-    """(seed, applied current, charge balance) of one conv run folder."""
+    """(seed, applied current, charge balance) of one conv run folder. The run's start is checked on
+    the way: its rebuilt current must lie within one integrator step of the balance."""
     header = (folder / "header.spice").read_text()
     seed, iin = SEED.search(header), IIN.search(header)
     if not seed or not iin:
         raise SpreadError(f"{folder / 'header.spice'} names no seed or no iin")
-    figures = model.read_figures((folder / "command.log").read_text(errors="replace"), ("iin_balance_na",), folder / "command.log")
-    return int(seed[1]), reconstruct.spice_number(iin[1]), figures["iin_balance_na"] * 1e-9
+    log = folder / "command.log"
+    figures = model.read_figures(log.read_text(errors="replace"), ("iin_balance_na", "iin_rebuilt_na", "window_cycles"), log)
+    applied, balance = reconstruct.spice_number(iin[1]), figures["iin_balance_na"] * 1e-9
+    check_start(figures["iin_rebuilt_na"] * 1e-9, balance, applied, figures["window_cycles"], log)
+    return int(seed[1]), applied, balance
+
+
+def check_start(rebuilt, balance, applied, cycles, source):
+    """A window can miss its current by one integrator step, (Iref + |Iin|)·Tclk, over its length.
+    The balance adds back the charge on the electrode, so a start away from the instance's own
+    equilibrium shows as a rebuilt current further than that from the balance."""
+    step = (reconstruct.IREF + abs(applied)) / cycles
+    if not abs(rebuilt - balance) <= step:
+        raise SpreadError(f"{source}: rebuilt {rebuilt * 1e9:.4f} nA lies {abs(rebuilt - balance) * 1e9:.4f} nA from "
+                          f"the balance {balance * 1e9:.4f} nA, more than one integrator step of {step * 1e9:.4f} nA")
 
 
 def pairs(runs):

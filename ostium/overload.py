@@ -1,4 +1,5 @@
-"""The transistor loop driven beyond full scale for 200 cycles and back, and the first window after the return."""
+"""The transistor loop driven beyond full scale and back, the first window after the return, and the
+charge balance over the whole span."""
 
 import argparse
 import math
@@ -17,11 +18,22 @@ LEAD_IN = 64
 OVERLOAD = 200
 WINDOW = 256
 CYCLES = 1300  # room for the recovery from an overload that saturates the integrator
+IREF = reconstruct.IREF
+
+# LONG OVERLOAD
+# 1000 cycles at +-300 nA leave the electrode some 0.15 V off VINT, which the references take back
+# at Iref less the base current, about 2500 cycles.
+LONG_OVERLOAD = 1000
+LONG_CYCLES = 5000
 BASE = 50e-9
 RAMP = 1e-6
 RAMP_DELAY = 1.5e-6  # after D has settled, well before the falling CLK edge
 STEP_CYCLE = LEAD_IN + 1  # first cycle sample with the overload applied
 RETURN_CYCLE = LEAD_IN + OVERLOAD + 1  # first cycle sample with the base current back
+
+
+def return_cycle(overload=OVERLOAD):
+    return LEAD_IN + overload + 1
 
 # OUT this far from VINT lies beyond any in-band swing, which is Δ (at most 150 mV) plus one cycle's
 # ramp at 50 nA, (Iref + 50 nA)·Tclk/Cint = 0.31 V with the bcs Cint of 2.25 pF.
@@ -49,6 +61,10 @@ class Result:
     we_at_return: float
     window: reconstruct.Window
     delivered: float  # base current less the sensor capacitor's discharge over the window
+    sum_low: float
+    sum_high: float
+    we_drift: float | None  # WE's slope over the later half of the saturated cycles (V/s)
+    span: reconstruct.Window  # from the last rising edge of D before the step to the window's close
 
 
 def base_current(level):
@@ -57,11 +73,12 @@ def base_current(level):
     return math.copysign(BASE, level)
 
 
-def steps(level):
-    """Input points: the base current, a ramp to `level` after LEAD_IN cycles, and back after OVERLOAD."""
+def steps(level, overload=OVERLOAD):
+    """Input points: the base current, a ramp to `level` after LEAD_IN cycles, and back after
+    `overload` cycles."""
     base = base_current(level)
     rise = LEAD_IN * PERIOD + RAMP_DELAY
-    fall = (LEAD_IN + OVERLOAD) * PERIOD + RAMP_DELAY
+    fall = (LEAD_IN + overload) * PERIOD + RAMP_DELAY
     return [(0.0, base), (rise, base), (rise + RAMP, level), (fall, level), (fall + RAMP, base)]
 
 
@@ -82,26 +99,53 @@ def changes(bits, first, last):
     return sum(bits[cycle] != bits[cycle - 1] for cycle in range(first + 1, last + 1))
 
 
-def analyse(times, traces, vddd, base):
-    """Hold of D, the swings of OUT and WE, and the first window after the return, from a record at
-    any resolution: the full traces of a run or one sample a cycle."""
+def mean_input(points, first, last):
+    """Mean of the piecewise linear input over `first` to `last` seconds."""
+    times = numpy.array([time for time, _ in points], dtype=float)
+    values = numpy.array([value for _, value in points], dtype=float)
+    inside = times[(times > first) & (times < last)]
+    grid = numpy.concatenate([[first], inside, [last]])
+    return float(numpy.trapezoid(numpy.interp(grid, times, values), grid) / (last - first))
+
+
+def span_window(bits, end):
+    """ΣD from the last rising edge of D at or before the step to cycle `end`."""
+    edges = [cycle for cycle in range(1, STEP_CYCLE) if bits[cycle] and not bits[cycle - 1]]
+    if not edges:
+        raise OverloadError(f"no rising edge of D before the step at cycle {STEP_CYCLE}")
+    start = edges[-1]
+    return reconstruct.Window(start, end - start, sum(2 * bit - 1 for bit in bits[start:end]))
+
+
+def analyse(times, traces, vddd, base, overload=OVERLOAD):
+    """Hold of D, the swings of OUT, SUM and WE, the first window after the return and the whole
+    span, from a record at any resolution: the full traces of a run or one sample a cycle."""
     times, traces = checked(times, traces)
     done = transient.cycles_done(times)
-    if done <= RETURN_CYCLE:
-        raise OverloadError(f"the record ends after {done} cycles, before the return at cycle {RETURN_CYCLE}")
+    back = return_cycle(overload)
+    if done <= back:
+        raise OverloadError(f"the record ends after {done} cycles, before the return at cycle {back}")
     bits = transient.decision_bits(times, traces[:, DECISION], vddd)
     out, vint, we = (transient.cycle_values(times, traces[:, column], done) for column in (OUTPUT, POTENTIAL, ELECTRODE))
 
     # INTEGRATOR OUT OF ITS BAND
     # The sensor capacitor and R_ISO filter the step, so the integrator may stay in its band.
-    outside = [cycle for cycle in range(STEP_CYCLE, RETURN_CYCLE + 1) if abs(out[cycle] - vint[cycle]) > SATURATION]
+    outside = [cycle for cycle in range(STEP_CYCLE, back + 1) if abs(out[cycle] - vint[cycle]) > SATURATION]
     saturated_from = outside[0] if outside else None
 
+    # ELECTRODE DRIFT AT THE RAIL
+    # Once R_ISO carries Iref the electrode takes the rest of the input, so the later half of the
+    # saturated cycles gives the drift rate.
+    we_drift = None
+    if saturated_from is not None and back - saturated_from >= 8:
+        middle = (saturated_from + back) // 2
+        we_drift = float((we[back] - we[middle]) / ((back - middle) * PERIOD))
+
     # RECOVERY
-    resumed = [cycle for cycle in range(RETURN_CYCLE + 1, len(bits)) if bits[cycle] != bits[cycle - 1]]
+    resumed = [cycle for cycle in range(back + 1, len(bits)) if bits[cycle] != bits[cycle - 1]]
     if not resumed:
-        raise OverloadError(f"D never changed in the {len(bits) - 1 - RETURN_CYCLE} cycles after the return")
-    found = reconstruct.window(bits, RETURN_CYCLE + 1, WINDOW)
+        raise OverloadError(f"D never changed in the {len(bits) - 1 - back} cycles after the return")
+    found = reconstruct.window(bits, back + 1, WINDOW)
 
     # SWINGS FROM THE STEP TO THE WINDOW'S CLOSE
     end = found.start + found.cycles
@@ -114,16 +158,20 @@ def analyse(times, traces, vddd, base):
     delivered = base - transient.CSENSOR * (we[end] - we[found.start]) / (found.cycles * PERIOD)
     return Result(
         saturated_from=saturated_from,
-        hold_changes=None if saturated_from is None else changes(bits, saturated_from, RETURN_CYCLE),
-        overload_changes=changes(bits, STEP_CYCLE, RETURN_CYCLE),
+        hold_changes=None if saturated_from is None else changes(bits, saturated_from, back),
+        overload_changes=changes(bits, STEP_CYCLE, back),
         first_change=resumed[0],
         out_low=float(traces[after, OUTPUT].min()),
         out_high=float(traces[after, OUTPUT].max()),
         we_from_vint=float(numpy.abs(traces[after, ELECTRODE] - traces[after, POTENTIAL]).max()),
         we_from_step=float(numpy.abs(traces[after, ELECTRODE] - before).max()),
-        we_at_return=float(we[RETURN_CYCLE] - before),
+        we_at_return=float(we[back] - before),
         window=found,
-        delivered=float(delivered))
+        delivered=float(delivered),
+        sum_low=float(traces[after, SUMMING].min()),
+        sum_high=float(traces[after, SUMMING].max()),
+        we_drift=we_drift,
+        span=span_window(bits, end))
 
 
 def cycle_record(times, traces):
@@ -156,14 +204,15 @@ def read_record(path):
     return rows[:, 0], rows[:, 1:]
 
 
-def report(result, level):
+def report(result, level, overload=OVERLOAD):
     base = base_current(level)
     found = result.window
+    back = return_cycle(overload)
     print(f"overload_na = {level * 1e9:.1f}")
     print(f"base_na = {base * 1e9:.1f}")
     print(f"step_cycle = {STEP_CYCLE}")
-    print(f"return_cycle = {RETURN_CYCLE}")
-    saturated = 0 if result.saturated_from is None else RETURN_CYCLE + 1 - result.saturated_from
+    print(f"return_cycle = {back}")
+    saturated = 0 if result.saturated_from is None else back + 1 - result.saturated_from
     print(f"saturated_cycles = {saturated}")
     if saturated:
         print(f"saturated_from = {result.saturated_from}")
@@ -174,8 +223,15 @@ def report(result, level):
     print(f"we_from_vint_mv = {result.we_from_vint * 1e3:.3f}")
     print(f"we_from_step_mv = {result.we_from_step * 1e3:.3f}")
     print(f"we_at_return_mv = {result.we_at_return * 1e3:.3f}")
-    print(f"first_change_cycles = {result.first_change - RETURN_CYCLE}")
-    print(f"recovery_cycles = {found.start - RETURN_CYCLE}")
+    print(f"sum_low_v = {result.sum_low:.4f}")
+    print(f"sum_high_v = {result.sum_high:.4f}")
+    if result.we_drift is not None:
+        # Iref is taken at its nominal value here; the iref bench gives it within 0.1 %.
+        expected = math.copysign(abs(level) - IREF, level) / transient.CSENSOR
+        print(f"we_drift_mv_per_ms = {result.we_drift:.4f}")
+        print(f"we_drift_expected_mv_per_ms = {expected:.4f}")
+    print(f"first_change_cycles = {result.first_change - back}")
+    print(f"recovery_cycles = {found.start - back}")
     print(f"window_start = {found.start}")
     print(f"window_cycles = {found.cycles}")
     print(f"sum_d = {found.sum_d}")
@@ -188,15 +244,25 @@ def report(result, level):
     print(f"network_error_na = {abs(found.current() - base) * 1e9:.4f}")
 
 
-def simulated(folder, level, vddd):
+def span_balance(result, samples, c_int, c_sum, points):
+    """Charge balance from the last rising edge of D before the step to the close of the first window
+    after the return, the mean applied input over the same span, and the balance's bound."""
+    span = result.span
+    balance, bound = transient.balance_current(span, samples, c_int, c_sum)
+    applied = mean_input(points, span.start * PERIOD, (span.start + span.cycles) * PERIOD)
+    return balance, applied, bound
+
+
+def simulated(folder, level, vddd, overload=OVERLOAD, cycles=CYCLES):
     """Runs the loop until the first window after the return has closed; false on a stray D change."""
     loop = transient.loop_parameters(f"{level:.6g}")
 
     def closed(times, traces):
-        return transient.windows_closed(times, traces, vddd, [RETURN_CYCLE + 1], WINDOW)
+        return transient.windows_closed(times, traces, vddd, [return_cycle(overload) + 1], WINDOW)
 
     started = time.monotonic()
-    times, traces, restarts, reruns, work = transient.simulate(folder, CYCLES, loop, vddd, closed, steps=steps(level))
+    times, traces, restarts, reruns, work = transient.simulate(folder, cycles, loop, vddd, closed,
+                                                               steps=steps(level, overload))
     stray = transient.stray_changes(times, traces[:, DECISION], vddd)
     clean = transient.report_run(transient.cycles_done(times), restarts, reruns, work,
                                  (time.monotonic() - started) / 60, stray)
@@ -208,7 +274,9 @@ def main(argv=None):
     parser.add_argument("--record", help="analyse this cycle record of an earlier run instead of simulating")
     parser.add_argument("--iin", help="overload current, such as 150n (default $SIGNOFF_IIN)")
     parser.add_argument("--vddd", type=float, help="logic supply in V (default $SIGNOFF_VDDD)")
+    parser.add_argument("--long", action="store_true", help=f"{LONG_OVERLOAD} cycles of overload in place of {OVERLOAD}")
     args = parser.parse_args(argv)
+    overload, cycles = (LONG_OVERLOAD, LONG_CYCLES) if args.long else (OVERLOAD, CYCLES)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         level_text = args.iin or os.environ["SIGNOFF_IIN"]
@@ -217,11 +285,11 @@ def main(argv=None):
         if args.record:
             times, traces = read_record(args.record)
         else:
-            times, traces, clean = simulated(folder, level, vddd)
+            times, traces, clean = simulated(folder, level, vddd, overload, cycles)
             write_record(folder / "overload_record.txt", cycle_record(times, traces))
             if not clean:
                 return 1
-        result = analyse(times, traces, vddd, base_current(level))
+        result = analyse(times, traces, vddd, base_current(level), overload)
         if not args.record:
             c_int, c_sum = transient.capacitances(folder)
     except KeyError as error:
@@ -230,15 +298,19 @@ def main(argv=None):
     except (OSError, ValueError, transient.SimulationError, reconstruct.RecordError, OverloadError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    report(result, level)
+    report(result, level, overload)
     if not args.record:
-        done = transient.cycles_done(times)
-        samples = [transient.cycle_values(times, traces[:, column], done) for column in (POTENTIAL, OUTPUT, ELECTRODE, SUMMING)]
-        balance, bound = transient.balance_current(result.window, samples, c_int, c_sum)
-        print(f"c_int_pf = {c_int * 1e12:.5f}")
-        print(f"c_sum_pf = {c_sum * 1e12:.5f}")
-        print(f"iin_balance_na = {balance * 1e9:.4f}")
-        print(f"balance_bound_na = {bound * 1e9:.5f}")
+        samples = transient.balance_samples(times, traces)
+        transient.print_balance(result.window, samples, c_int, c_sum)
+
+        # WHOLE SPAN
+        balance, applied, bound = span_balance(result, samples, c_int, c_sum, steps(level, overload))
+        print(f"span_start = {result.span.start}")
+        print(f"span_cycles = {result.span.cycles}")
+        print(f"span_applied_na = {applied * 1e9:.4f}")
+        print(f"span_balance_na = {balance * 1e9:.4f}")
+        print(f"span_bound_na = {bound * 1e9:.5f}")
+        print(f"span_error_na = {abs(balance - applied) * 1e9:.4f}")
     return 0
 
 

@@ -355,11 +355,11 @@ def loop_parameters(iin):
 
 
 def capacitances(folder):
-    """Cint and the capacitance from SUM to every node but OUT, measured by the passives bench on
-    the netlist and corner of the run."""
+    """Cint and the capacitance from SUM to every node but OUT on the whole core, measured by the
+    capacitances bench on the netlist and corner of the run."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        figures = model.run_bench(folder / "passives", "passives", header, netlist)
+        figures = model.run_bench(folder / "capacitances", "capacitances", header, netlist)
     except KeyError as error:
         raise SimulationError(f"{error.args[0]} is not set")
     except model.ModelError as error:
@@ -380,6 +380,22 @@ def balance_current(found, samples, c_int, c_sum):
     electrode = CSENSOR * (we[last] - we[first])
     bound = CAPACITANCE_UNCERTAINTY * (abs(integrator) + abs(node)) / span
     return found.current() + (integrator + node + electrode) / span, bound
+
+
+def balance_samples(times, traces):
+    """vint, out, we and sum once a cycle, as balance_current takes them."""
+    done = cycles_done(times)
+    return [cycle_values(times, traces[:, TRACES.index(name)], done)
+            for name in ("v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)")]
+
+
+def print_balance(found, samples, c_int, c_sum):
+    """Prints the capacitances, the window's charge balance and its bound."""
+    balance, bound = balance_current(found, samples, c_int, c_sum)
+    print(f"c_int_pf = {c_int * 1e12:.5f}")
+    print(f"c_sum_pf = {c_sum * 1e12:.5f}")
+    print(f"iin_balance_na = {balance * 1e9:.4f}")
+    print(f"balance_bound_na = {bound * 1e9:.5f}")
 
 
 def main(argv=None):
@@ -415,7 +431,7 @@ def main(argv=None):
         return 1
     minutes = (time.monotonic() - started) / 60
     done = cycles_done(times)
-    d, supply, vint, out, we, summing = (traces[:, column] for column in range(len(TRACES)))
+    d, supply = traces[:, TRACES.index("v(d)")], traces[:, TRACES.index("i(vdda)")]
     stray = stray_changes(times, d, vddd)
     levels = cycle_values(times, d, done)
     (folder / "d_record.txt").write_text("time v(d)\n" + "".join(
@@ -429,7 +445,7 @@ def main(argv=None):
         print(f"vdda_current_ua = {current * 1e6:.4f}")
         print(f"analog_uw = {current * vdd * 1e6:.4f}")
         return 0
-    samples = [cycle_values(times, trace, done) for trace in (vint, out, we, summing)]
+    samples = balance_samples(times, traces)
     applied = reconstruct.spice_number(iin)
     try:
         bits = reconstruct.to_bits(levels, vddd)
@@ -439,15 +455,11 @@ def main(argv=None):
     except (reconstruct.RecordError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    balance, bound = balance_current(found, samples, c_int, c_sum)
-    print(f"c_int_pf = {c_int * 1e12:.5f}")
-    print(f"c_sum_pf = {c_sum * 1e12:.5f}")
+    print_balance(found, samples, c_int, c_sum)
     print(f"window_start = {found.start}")
     print(f"window_cycles = {found.cycles}")
     print(f"sum_d = {found.sum_d}")
     print(f"iin_rebuilt_na = {found.current() * 1e9:.4f}")
-    print(f"iin_balance_na = {balance * 1e9:.4f}")
-    print(f"balance_bound_na = {bound * 1e9:.5f}")
     print(f"error_na = {abs(found.current() - applied) * 1e9:.4f}")
     if late:
         late_balance, _ = balance_current(late, samples, c_int, c_sum)

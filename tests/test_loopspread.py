@@ -4,13 +4,15 @@ from ostium import loopspread
 from ostium.loopspread import SpreadError
 
 
-def run_folder(root, name, seed, iin, balance_na, mismatch=True):
+def run_folder(root, name, seed, iin, balance_na, mismatch=True, rebuilt_na=None):
     folder = root / name
     folder.mkdir()
     models = ".lib /kit/cornerMOShv.lib mos_tt" + ("_mismatch" if mismatch else "")
     (folder / "header.spice").write_text(f"* tt\n{models}\n.option seed={seed} method=gear reltol=1e-4\n"
                                          f".param vdd=3.3\n.param iin={iin}\n")
-    (folder / "command.log").write_text(f"cycles = 330\niin_balance_na = {balance_na}\n")
+    rebuilt_na = balance_na if rebuilt_na is None else rebuilt_na
+    (folder / "command.log").write_text(f"cycles = 330\nwindow_cycles = 260\niin_rebuilt_na = {rebuilt_na}\n"
+                                        f"iin_balance_na = {balance_na}\n")
     return folder
 
 
@@ -66,3 +68,32 @@ def test_command_skips_runs_without_samples_and_prints_the_spread(tmp_path, caps
 
 def test_command_without_runs_fails(tmp_path):
     assert loopspread.main([str(tmp_path)]) == 1
+
+
+def test_rebuilt_current_within_one_step_of_the_balance_passes(tmp_path):
+    # one step at +80 nA in 260 cycles is 205/260 = 0.788 nA
+    run_folder(tmp_path, "a80", 4, "80n", 80.1, rebuilt_na=80.85)
+    assert loopspread.read_run(tmp_path / "a80")[2] == pytest.approx(80.1e-9)
+
+
+@pytest.mark.parametrize("rebuilt_na", [81.0, 79.2])
+def test_rebuilt_current_beyond_one_step_of_the_balance_fails(tmp_path, rebuilt_na):
+    run_folder(tmp_path, "a80", 4, "80n", 80.1, rebuilt_na=rebuilt_na)
+    with pytest.raises(SpreadError, match="integrator step"):
+        loopspread.read_run(tmp_path / "a80")
+
+
+def test_step_bound_grows_with_the_input(tmp_path):
+    # 0.6 nA off is within one step at +80 nA (0.788 nA) and beyond it at 0 nA (0.481 nA)
+    run_folder(tmp_path, "a80", 5, "80n", 80.0, rebuilt_na=80.6)
+    run_folder(tmp_path, "a0", 5, "0", 0.0, rebuilt_na=0.6)
+    loopspread.read_run(tmp_path / "a80")
+    with pytest.raises(SpreadError, match="integrator step"):
+        loopspread.read_run(tmp_path / "a0")
+
+
+def test_log_without_rebuilt_current_fails(tmp_path):
+    folder = run_folder(tmp_path, "a0", 3, "0", 0.0)
+    (folder / "command.log").write_text("window_cycles = 260\niin_balance_na = 0.0\n")
+    with pytest.raises(Exception, match="iin_rebuilt_na"):
+        loopspread.read_run(folder)

@@ -214,6 +214,7 @@ def test_record_file_round_trip(tmp_path):
     read = overload.read_record(path)
     again, first = vars(analyse(*read, VDDD, -1)), vars(analyse(times, traces, VDDD, -1))
     assert again.pop("window") == first.pop("window")
+    assert again.pop("span") == first.pop("span")
     assert again == pytest.approx(first, rel=1e-6)
 
 
@@ -243,3 +244,63 @@ def test_command_prints_the_figures(tmp_path, capsys):
     rebuilt, delivered = float(printed["iin_rebuilt_na"]), float(printed["iin_delivered_na"])
     assert float(printed["window_error_na"]) == pytest.approx(abs(rebuilt - delivered), abs=1e-4)
     assert printed["we_from_step_mv"] == "14.000"
+
+
+# WHOLE SPAN AND DRIFT
+def test_mean_input_of_the_steps():
+    points = overload.steps(150e-9)
+    end = (overload.LEAD_IN + overload.OVERLOAD + 100) * PERIOD
+    # 100 nA above the base for the overload and half of each 1 us ramp
+    expected = 50e-9 + 100e-9 * (overload.OVERLOAD * PERIOD) / end
+    assert overload.mean_input(points, 0.0, end) == pytest.approx(expected, rel=1e-9)
+    assert overload.mean_input(points, 0.0, 10 * PERIOD) == pytest.approx(50e-9)
+    assert overload.mean_input(overload.steps(-300e-9, 1000), 0.0, end) < -50e-9
+
+
+def test_span_opens_on_the_last_rising_edge_before_the_step():
+    bits = bits_of(1)
+    span = overload.span_window(bits, 400)
+    assert span.start == 60
+    assert span.cycles == 340
+    assert span.sum_d == sum(2 * bit - 1 for bit in bits[60:400])
+    with pytest.raises(OverloadError, match="no rising edge"):
+        overload.span_window([1] * 400, 400)
+
+
+def test_span_of_a_record_ends_at_the_window_close():
+    result = analyse(*record(1), VDDD)
+    assert result.span.start == 60
+    assert result.span.start + result.span.cycles == result.window.start + result.window.cycles
+
+
+@pytest.mark.parametrize("we_step, expected_na", [(0.0, 62.5), (1e-3, 75.0)])
+def test_span_balance_against_the_applied_input(we_step, expected_na):
+    span = reconstruct.Window(0, 100, 50)
+    result = overload.Result(None, None, 0, 0, 0, 0, 0, 0, 0, span, 0, 0, 0, None, span)
+    flat = numpy.full(101, VINT)
+    we = VINT + numpy.linspace(0, we_step, 101)
+    points = [(0.0, 62.5e-9), (1.0, 62.5e-9)]
+    balance, applied, bound = overload.span_balance(result, [flat, flat, we, flat], 2.5e-12, 2e-12, points)
+    # 1 mV on 5 nF over 100 cycles is 12.5 nA
+    assert balance == pytest.approx(expected_na * 1e-9)
+    assert applied == pytest.approx(62.5e-9)
+    assert bound == 0
+
+
+def test_drift_at_the_rail_from_the_later_saturated_cycles():
+    for sign in (1, -1):
+        result = analyse(*record(sign), VDDD, sign)
+        # WE climbs 20 uV a cycle, 5 V/s, in the record
+        assert result.we_drift == pytest.approx(sign * 5.0)
+
+
+def test_no_drift_without_saturation():
+    times, traces = record(1)
+    traces[:, overload.OUTPUT] = VINT - 0.1
+    assert analyse(times, traces, VDDD).we_drift is None
+
+
+def test_long_overload_returns_later():
+    assert overload.return_cycle(overload.LONG_OVERLOAD) == overload.LEAD_IN + 1001
+    fall = (overload.LEAD_IN + overload.LONG_OVERLOAD) * PERIOD + 1.5e-6
+    assert overload.steps(300e-9, overload.LONG_OVERLOAD)[3] == (pytest.approx(fall), 300e-9)

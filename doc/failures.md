@@ -37,7 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Metal rules at via ends.** The integrator script's Metal3 columns were drawn with swapped ends when the first point was the upper one, so their end vias stuck out (M3.c1). Via1 on the tap strips sat at the strip ends (V1.c1), a Via2 had no Metal2 under it (V2.c1), a drain landing was a lone 0.09 um2 piece of Metal2 (M2.d), and a VSS landing was 0.135 um from the tap's Metal1 (M1.b). Each was mended in the script.
 
 - **Gate lines beside the switch drain straps.** In the first switch_pair layout each NMOS switch's gate line ran for about 8 um beside its own Metal1 strap to the cascode, 1.1 to 1.2 fF of gate-to-drain coupling, and the SINK and SOURCE tracks ran beside the dhigh and dlow tracks. Every pulse then carried about -0.4 fC, so pulse_charge was 0.418, 0.551 and 0.262 fC at tt, ss_cold and ff_hot (`signoff run signoff/switch_pair.toml`). Removing couplings from the extracted netlist one group at a time put the strap couplings first. Each switch's gate now leaves on the side away from its strap and the SINK and SOURCE tracks moved, and the row gives 0.21, 0.431 and 0.119 fC.
-- **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on /tmp/SVaricap_code_pre.py, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
+- **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on the kit's preprocessed SVaricap module in the temporary folder, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
 
 ## Whole loop
 
