@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
+JOBS ?= 4
 
 .PHONY: all gmid layout extract figures plots unit signoff test conv flow leadin iref300 loopspread vint overload300 overload_long headroom crossings bench clean
 
@@ -105,7 +106,7 @@ iref300: gmid layout extract
 # Ten mismatch samples of the transistor loop at 0 and +80 nA, each pair one instance, and the model's
 # spread bench on ten samples, whose block benches take draws of their own.
 loopspread: gmid layout extract
-	$(SIGNOFF) sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n --out build/sim/loopspread
+	$(SIGNOFF) sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n -j $(JOBS) --out build/sim/loopspread
 	$(PYTHON) -m ostium.loopspread build/sim/loopspread/spec/conv > build/sim/loopspread/spread.txt
 	cat build/sim/loopspread/spread.txt
 	$(SIGNOFF) sim signoff/ostium.toml spread --corner tt --samples 10 --out build/sim/loopspread_model
@@ -118,8 +119,8 @@ overload300: gmid layout extract
 # and the model's over-range report at both ends of the VINT range (doc/review_runs.md).
 overload_long: gmid layout extract
 	$(SIGNOFF) sim benches/overload_long.toml overload_long --corner tt --at iin=-300n,300n -j 2 --out build/sim/overload_long
-	$(SIGNOFF) sim benches/overload_long.toml model_overload_long --corner tt --at iin=-300n,300n --out build/sim/overload_long_model
-	$(SIGNOFF) sim benches/overload_long.toml model_over_range --corner tt,ss_cold,ff_hot --at iin=-200n,200n \
+	$(SIGNOFF) sim benches/overload_long.toml model_overload_long --corner tt --at iin=-300n,300n -j 2 --out build/sim/overload_long_model
+	$(SIGNOFF) sim benches/overload_long.toml model_over_range --corner tt,ss_cold,ff_hot --at iin=-200n,200n -j 2 \
 		--at vint=$(VINT_LOW),$(VINT_HIGH) --out build/sim/over_range_model
 
 # vds - vdsat of the devices that bound the electrode potential range (doc/review_runs.md), read from

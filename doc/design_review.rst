@@ -121,7 +121,7 @@ The runs named below are recorded in doc/review_runs.md, and the figures of CI's
    * - S3
      - Loop under mismatch: the unity-gain copy of the integrator that set SUM's start took a mismatch draw of its own, so the loop benches ran no samples and the conversion's offset and gain spread were the model's alone. The charge balance used a nominal 2.5 pF, which carries up to 0.09 nA at ss_cold and ff_hot.
      - spread figures of the model alone
-     - The loop starts from its own instance in unity gain, with the OTA's current cancelled. The balance takes Cint and the capacitance at SUM from the passives bench on the same netlist and corner, adds the SUM term and prints its remaining bound.
+     - The loop starts from its own instance in unity gain, with the OTA's current cancelled. The balance takes Cint and the capacitance at SUM from a bench on the whole core (benches/model/capacitances.sp), on the same netlist and corner, so the capacitance at SUM holds R_ISO's body, the switch_pair's drains and the wire load; it adds the SUM term and prints its remaining bound.
      - tests/test_transient.py (corner Cint recovers a current that 2.5 pF misses by more than 0.005 nA); make loopspread against the spread bench, which also fails a sample whose rebuilt current lies more than one integrator step from its balance (V5)
    * - S4
      - The model held no charge per steered pulse, so its INL was window quantisation alone and the datasheet's bow was a hand estimate. It also had no load at OUT, its OTA offset was taken at balance only, and its comparator delay came from a step and not from the loop's ramp.

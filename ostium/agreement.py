@@ -1,6 +1,7 @@
 """The loop model against the transistor loop, from the same integrator state and window."""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -54,9 +55,14 @@ def opening_state(times, traces, bits, opening, delay):
                        electrode=float(numpy.interp(instant, times, we - vint)), d=bits[opening - 1], held=held)
 
 
+def quiet(parameters):
+    """The model without its input noise, as the transistor transient has none."""
+    return dataclasses.replace(parameters, noise_density=0.0)
+
+
 def model_bits(parameters, iin, state):
     """The model's record from the opening decision on, led by the decision before it."""
-    return [int(state.d)] + model.decisions(parameters, iin, 2 * WINDOW, state).tolist()
+    return [int(state.d)] + model.decisions(quiet(parameters), iin, 2 * WINDOW, state).tolist()
 
 
 def main(argv=None):
@@ -102,7 +108,7 @@ def main(argv=None):
     except (OSError, KeyError, model.ModelError, transient.SimulationError, reconstruct.RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in model.printed(parameters).items():
+    for name, value in model.printed(quiet(parameters)).items():
         print(f"{name} = {value:.6g}")
     print(f"cycles = {done}")
     print(f"start_u_mv = {state.u * 1e3:.4f}")

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy
 import pytest
 
@@ -86,3 +88,13 @@ def test_model_record_leads_with_the_previous_decision():
     bits = agreement.model_bits(model.Parameters.ideal(), 0.0, state)
     assert bits[:2] == [0, 1] and len(bits) == 1 + 2 * agreement.WINDOW
     assert reconstruct.window(bits, 0, agreement.WINDOW).start == 1
+
+
+# The transistor transient has no noise, so neither has the model's side.
+def test_model_side_runs_without_noise():
+    state = model.State(u=-0.05, electrode=0.0, d=0)
+    ideal = model.Parameters.ideal()
+    noisy = dataclasses.replace(ideal, noise_density=200e-12)
+    assert agreement.quiet(noisy) == ideal
+    assert agreement.model_bits(noisy, 3e-9, state) == agreement.model_bits(ideal, 3e-9, state)
+    assert model.decisions(noisy, 3e-9, 2 * agreement.WINDOW, state).tolist() != agreement.model_bits(ideal, 3e-9, state)[1:]

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import subprocess
 
 import numpy
 import pytest
@@ -113,13 +114,20 @@ def test_one_cycle_pulses_carry_their_own_charge(iin, short, sink, source):
     assert shift == pytest.approx(40e-15 * rate, abs=0.05e-9)
 
 
+# The long sink and source pulses differ, so that an edge which took the other level's charge,
+# or the other level's long pulse, would show.
 def test_edge_charges_give_back_the_bench_pulse():
-    parameters = dataclasses.replace(IDEAL, sink_charge=(-0.18e-15, -0.16e-15, -0.14e-15, -0.15e-15),
-                                     source_charge=(-0.11e-15, -0.14e-15, -0.15e-15, -0.15e-15))
+    parameters = dataclasses.replace(IDEAL, sink_charge=(-0.18e-15, -0.16e-15, -0.14e-15, -0.12e-15),
+                                     source_charge=(-0.11e-15, -0.14e-15, -0.15e-15, -0.19e-15))
+    half_difference = (-0.19e-15 + 0.12e-15) / 2
     for cycles, sink, source in zip(model.PULSE_CYCLES, parameters.sink_charge, parameters.source_charge):
-        assert model.edge_charge(parameters, False, 100) + model.edge_charge(parameters, True, cycles) == pytest.approx(sink, abs=1e-21)
-        assert model.edge_charge(parameters, True, 100) + model.edge_charge(parameters, False, cycles) == pytest.approx(source, abs=1e-21)
-    assert model.edge_charge(parameters, True, 3) == pytest.approx((-0.16e-15 * 2 - 0.14e-15) / 3 + 0.075e-15, abs=1e-21)
+        assert (model.edge_charge(parameters, False, 100) + model.edge_charge(parameters, True, cycles)
+                == pytest.approx(sink + half_difference, abs=1e-21))
+        assert (model.edge_charge(parameters, True, 100) + model.edge_charge(parameters, False, cycles)
+                == pytest.approx(source - half_difference, abs=1e-21))
+    assert model.edge_charge(parameters, True, 3) == pytest.approx((-0.16e-15 * 2 - 0.14e-15) / 3 + 0.06e-15, abs=1e-21)
+    assert model.edge_charge(parameters, False, 3) == pytest.approx((-0.14e-15 * 2 - 0.15e-15) / 3 + 0.095e-15, abs=1e-21)
+    assert model.edge_charge(parameters, True, 100) + model.edge_charge(parameters, False, 100) == pytest.approx(-0.155e-15, abs=1e-21)
 
 
 def test_swapped_pulse_charge_sign_fails(monkeypatch):
@@ -177,6 +185,25 @@ def test_figure_printed_twice_is_an_error():
         model.read_figures("gm_us = 39.5\ngm_us = 40.1\n", ("gm_us",))
 
 
+@pytest.mark.parametrize("warning", ["", "Warning: IC on non-existent node xff.net5 ignored\n"])
+def test_bench_with_a_missing_node_fails(monkeypatch, tmp_path, warning):
+    (tmp_path / "header.spice").write_text(".param vdd=3.3\n")
+    (tmp_path / "cells.spice").write_text(".subckt riso we sum vss\n.ends\n")
+    log = warning + "".join(f"{name} = 1\n" for name in model.BENCHES["passives"][1])
+
+    def ngspice(command, cwd, stdout, stderr):
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(model.subprocess, "run", ngspice)
+    arguments = tmp_path / "passives", "passives", tmp_path / "header.spice", tmp_path / "cells.spice"
+    if warning:
+        with pytest.raises(ModelError):
+            model.run_bench(*arguments)
+    else:
+        assert model.run_bench(*arguments)["out_low_v"] == 1
+
+
 def test_measure_needs_the_header(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ModelError):
@@ -206,7 +233,8 @@ def test_printed_parameters_read_back():
                                   gm=4e-5, r_iso=1.01e5, c_int=2.5e-12, c_sum=2.1e-12, c_out=6.6e-14,
                                   ota_offset=-2e-5, ota_even=-5.7e-10,
                                   noise_density=1.1e-12, delay=3.8e-7, sink_charge=(-1.8e-16, -1.6e-16, -1.4e-16, -1.3e-16),
-                                  source_charge=(-1.1e-16, -1.4e-16, -1.5e-16, 4.1e-16))
+                                  source_charge=(-1.1e-16, -1.4e-16, -1.5e-16, 4.1e-16), out_low=0.042, out_high=3.3,
+                                  vint=1.1, steer_delay=1.1e-8)
     again = model.from_printed(model.printed(parameters))
     for name, value in parameters.__dict__.items():
         assert getattr(again, name) == pytest.approx(value, rel=1e-12, abs=0)
@@ -214,11 +242,13 @@ def test_printed_parameters_read_back():
 
 def test_passives_figures_read():
     figures = model.read_figures(open(f"{CASES}/model_passives.log").read(), model.BENCHES["passives"][1])
-    assert figures["c_out_pf"] == 6.583305e-02 and figures["ota_even_na"] == -5.66949e-01
+    assert figures["c_out_pf"] == 6.5833048765e-02 and figures["ota_even_na"] == -5.669494156e-01
     assert (figures["ramp_delay_fall_ns"], figures["ramp_delay_rise_ns"]) == (481.405, 498.5225)
+    assert (figures["out_low_v"], figures["out_high_v"]) == (4.1758668016e-02, 3.2999999948)
+    assert (figures["steer_delay_fall_ns"], figures["steer_delay_rise_ns"]) == (11.33591744, 10.947586635)
 
 
-@pytest.mark.parametrize("log", ["model_passives_missing.log", "model_passives_garbled.log"])
+@pytest.mark.parametrize("log", ["model_passives_missing.log", "model_passives_garbled.log", "model_passives_no_swing.log"])
 def test_bad_passives_log_is_an_error(log):
     with pytest.raises(ModelError):
         model.read_figures(open(f"{CASES}/{log}").read(), model.BENCHES["passives"][1])
@@ -283,13 +313,37 @@ def test_ramp_delay_out_of_place_fails(fall, rise):
         model.ramp_delay(fall, rise)
 
 
+# STEERING DELAY
+# The decision is taken the comparator's delay before the CLK edge, and the current switches the
+# steering delay after it, so the old current runs for both.
+def test_steering_delay_extends_the_old_current():
+    parameters = dataclasses.replace(NEAR_TYPICAL, noise_density=0, delay=380e-9, steer_delay=11e-9)
+    longer = dataclasses.replace(parameters, delay=391e-9, steer_delay=0.0)
+    for iin in (-60e-9, 0.0, 45e-9):
+        assert numpy.array_equal(model.decisions(parameters, iin, 600), model.decisions(longer, iin, 600))
+    _, first = model.trajectory(parameters, 0.0, 300)
+    _, second = model.trajectory(longer, 0.0, 300)
+    assert first == pytest.approx(second, rel=1e-9, abs=1e-12)
+
+
+def test_steering_delay_is_the_mean_of_both_edges():
+    assert model.steering_delay(11.3e-9, 10.9e-9) == pytest.approx(11.1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("fall, rise", [(0.0, 11e-9), (11e-9, -1e-9), (11e-9, 1.5e-6), (math.nan, 11e-9)])
+def test_steering_delay_out_of_place_fails(fall, rise):
+    with pytest.raises(ModelError):
+        model.steering_delay(fall, rise)
+
+
 # SPREAD
 def test_spread_leaves_out_the_pulse_bench(monkeypatch, tmp_path):
     run = []
     passives = model.read_figures(open(f"{CASES}/model_passives.log").read(), model.BENCHES["passives"][1])
+    capacitances = model.read_figures(open(f"{CASES}/model_capacitances.log").read(), model.BENCHES["capacitances"][1])
     canned = {"iref": {"iplus_na": 125.0, "iminus_na": 125.0}, "cmp": {"delta_mv": 109.4, "offset_mv": -0.09},
-              "ota": {"offset_mv": -0.02, "gain_db": 89.0, "gm_us": 39.5}, "passives": passives, "noise": {},
-              "pulse": {name: 0.5 for name in model.BENCHES["pulse"][1]}}
+              "ota": {"offset_mv": -0.02, "gain_db": 89.0, "gm_us": 39.5}, "passives": passives,
+              "capacitances": capacitances, "noise": {}, "pulse": {name: 0.5 for name in model.BENCHES["pulse"][1]}}
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(model, "run_bench", lambda folder, name, header, netlist: run.append(name) or canned[name])
@@ -298,7 +352,10 @@ def test_spread_leaves_out_the_pulse_bench(monkeypatch, tmp_path):
     assert "pulse" not in run and spread.sink_charge == (0.0,) * 4 and spread.source_charge == (0.0,) * 4
     full = model.measure(tmp_path)
     assert run.count("pulse") == 1 and full.sink_charge == (0.5e-15,) * 4
-    assert full.c_out == pytest.approx(65.83305e-15) and full.delay == spread.delay
+    assert full.c_out == pytest.approx(65.833048765e-15) and full.delay == spread.delay
+    assert full.steer_delay == pytest.approx((11.33591744e-9 + 10.947586635e-9) / 2)
+    assert (full.c_int, full.c_sum) == (pytest.approx(2.5029790412e-12), pytest.approx(2.1315081183e-12))
+    assert (full.out_low, full.out_high, full.vint) == (4.1758668016e-02, 3.2999999948, 1.5)
 
 
 # TOGGLES
@@ -312,3 +369,122 @@ def test_toggles_in_a_window():
 def test_empty_or_short_window_fails(window):
     with pytest.raises(ModelError):
         model.toggles([0, 1] * 50, window)
+
+
+# OVERLOAD BEYOND THE REFERENCES
+# Once R_ISO carries Iref, WE takes the rest of the input on the sensor, and SUM's own capacitance
+# takes its small share as it follows WE.
+CLIPPED = dataclasses.replace(IDEAL, gm=40e-6, gain=10 ** (89 / 20), delay=380e-9, out_low=0.08, out_high=3.3)
+
+
+def expected_drift(parameters, level):
+    iref = parameters.i_minus if level > 0 else parameters.i_plus
+    return math.copysign(abs(level) - iref, level) / parameters.c_sensor
+
+
+@pytest.mark.parametrize("level", [300e-9, -300e-9])
+def test_held_out_lets_the_electrode_drift(level):
+    result = model.overload_long(CLIPPED, level)
+    assert result.drift == pytest.approx(expected_drift(CLIPPED, level), rel=0.01)
+    assert result.expected == expected_drift(CLIPPED, level)
+    assert result.held_cycles > 800
+    assert result.we_from_vint > 0.13
+    assert (result.sum_high if level > 0 else -result.sum_low) == pytest.approx(result.we_from_vint - 12.5e-3, abs=2e-3)
+    assert 0 < result.first_change < model.RECOVERY_CYCLES
+
+
+def test_conversions_after_the_first_change_settle():
+    result = model.overload_long(CLIPPED, 300e-9)
+    waits = [wait for wait, _ in result.conversions]
+    errors = [abs(found.current() - 50e-9) for _, found in result.conversions]
+    starts = [found.start for _, found in result.conversions]
+    assert waits == list(model.SETTLING_WAITS)
+    assert all(found.cycles >= model.CONVERSION for _, found in result.conversions)
+    assert starts == sorted(starts) and starts[0] >= result.first_change + 1065  # the return is at cycle 1065
+    # the electrode's left charge moves the conversion at once, and not after five time constants
+    assert errors[0] > 0.5e-9
+    assert errors[-1] < 0.12e-9
+
+
+def test_unequal_references_set_the_drift():
+    parameters = dataclasses.replace(CLIPPED, i_plus=120e-9, i_minus=130e-9)
+    assert model.overload_long(parameters, 300e-9).drift == pytest.approx(170e-9 / 5e-9, rel=0.01)
+    assert model.overload_long(parameters, -300e-9).drift == pytest.approx(-180e-9 / 5e-9, rel=0.01)
+
+
+def test_unbounded_out_holds_the_electrode():
+    cycles = 1000
+    currents = model.cycle_currents([(0.0, 300e-9)], cycles, 0.0)
+    record = model.run(IDEAL, currents[None, :], model.settled(IDEAL, 50e-9), keep=True)
+    assert not record.sides.any()
+    assert abs(model.drift_rate(record, numpy.arange(cycles - 200, cycles))) < 0.01 * expected_drift(IDEAL, 300e-9)
+    with pytest.raises(ModelError):
+        model.overload_long(IDEAL, 300e-9)
+
+
+def held_run(cycles=400):
+    return model.run(CLIPPED, numpy.full((1, cycles), 300e-9), model.settled(CLIPPED, 0.0), keep=True)
+
+
+def test_out_stays_at_its_limit():
+    record = held_run()
+    held = record.sides[:, :, 0] != 0
+    assert held[-100:].all() and (record.sides[held, 0] == -1).all()
+    assert record.states[:, :, 2, 0][held] == pytest.approx(0.08 - 1.5, abs=1e-15)
+    assert record.states[:, :, 2, 0].min() == pytest.approx(0.08 - 1.5, abs=1e-15)
+    assert (record.bits[0, -200:] == 1).all()
+
+
+def test_swapped_push_sign_shows(monkeypatch):
+    push = model.Loop.push
+    monkeypatch.setattr(model.Loop, "push", lambda self, x, w: -push(self, x, w))
+    record = held_run()
+    assert record.states[:, :, 2, 0].min() < 0.08 - 1.5 - 0.05
+    assert model.drift_rate(record, numpy.arange(300, 400)) < 0.9 * expected_drift(CLIPPED, 300e-9)
+
+
+def test_swapped_limits_fail(monkeypatch):
+    limits = model.limits
+    monkeypatch.setattr(model, "limits", lambda parameters: tuple(reversed(limits(parameters))))
+    with pytest.raises(ModelError):
+        model.overload_long(CLIPPED, 300e-9)
+
+
+def test_ramp_is_averaged_within_its_cycle():
+    points = [(0.0, 50e-9), (65.5e-6, 50e-9), (66.5e-6, 300e-9), (100e-6, 300e-9)]
+    currents = model.cycle_currents(points, 30, 0.0)
+    assert currents[15] == pytest.approx(50e-9) and currents[17] == pytest.approx(300e-9)
+    assert currents[16] == pytest.approx((1.5 * 50e-9 + 175e-9 + 1.5 * 300e-9) / 4)
+    assert model.cycle_currents(points, 30, 1e-6)[16] == pytest.approx((0.5 * 50e-9 + 175e-9 + 2.5 * 300e-9) / 4)
+
+
+def test_constant_currents_repeat_the_trajectory():
+    quiet = dataclasses.replace(NEAR_TYPICAL, noise_density=0)
+    bits, last = model.trajectory(quiet, 30e-9, 400)
+    record = model.run(quiet, numpy.full((1, 400), 30e-9))
+    assert numpy.array_equal(bits, record.bits) and numpy.array_equal(last, record.last)
+
+
+def test_over_range_swing_follows_the_electrode():
+    low, high, electrode = model.over_range_swing(CLIPPED, 200e-9)
+    assert electrode == pytest.approx(high + 12.5e-3, abs=1e-3)
+    assert high > 0.2 and low > -0.01
+    low, high, electrode = model.over_range_swing(CLIPPED, -200e-9)
+    assert electrode == pytest.approx(low - 12.5e-3, abs=1e-3) and low < -0.2
+
+
+def test_over_range_margin(monkeypatch, capsys):
+    monkeypatch.setattr(model, "over_range_swing", lambda parameters, level: (-0.25, 0.01, -0.26))
+    model.report_over_range(dataclasses.replace(CLIPPED, vint=1.1), -200e-9, 3.0)
+    figures = model.read_figures(capsys.readouterr().out, ("sum_low_v", "sum_high_v", "junction_margin_v"))
+    assert figures == {"sum_low_v": 0.85, "sum_high_v": 1.11, "junction_margin_v": 1.35}
+    monkeypatch.setattr(model, "over_range_swing", lambda parameters, level: (-0.01, 0.25, 0.26))
+    model.report_over_range(dataclasses.replace(CLIPPED, vint=3.0), 200e-9, 3.0)
+    assert model.read_figures(capsys.readouterr().out, ("junction_margin_v",))["junction_margin_v"] == 0.25
+
+
+def test_overload_cases_need_the_input(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IIN", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert model.main(["--overload-long"]) == 1
+    assert model.main(["--over-range"]) == 1

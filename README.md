@@ -16,19 +16,20 @@ A conversion opens on a rising edge of D, runs at least N cycles and closes befo
                                           ├── C_S 2 pF to VSS                                                                         │
                                           ├── +Iref  iref_p ──┐                                                                       │
                                           └── -Iref  iref_n ──┴── switch_pair (cascodes switched at their sources, level shifter) ────┘
-                  IBIAS 1 uA ── bias ── IOTA, ICMP, IFEED, VCP, VCN
+                  IBIAS 1 uA ── bias_shared ── GB, GPB, VCP, VCN ── bias ── IOTA, ICMP, IFEED
 ```
 
 | block | file | drawn | content |
 |---|---|---|---|
-| bias | blocks/bias.spice | no | NMOS diode for IBIAS, unit-device mirrors for the integrator (0.5 µA), comparator (0.25 µA) and the 125 nA feed, cascode gate lines |
+| bias_shared | blocks/bias_shared.spice | layout/bias_shared.py | NMOS diode for IBIAS, the reference leg, the PMOS diode and the cascode gate lines VCN (IBIAS) and VCP, which one channel or several share |
+| bias | blocks/bias.spice | layout/bias.py | the channel's own unit devices from GB and GPB: the integrator's 0.5 µA, the comparator's 0.25 µA and the 125 nA feed into iref_n, written as four separate units |
 | integrator | blocks/integrator.spice | layout/integrator.py | PMOS-input folded-cascode OTA (tail 3.3 µA), Cint 2.5 pF and C_S 2 pF cap_cmim |
 | iref_n | blocks/iref_n.spice | layout/iref_n.py | NMOS diode, sink and second output, each eight series segments of 1.2/28 µm |
 | iref_p | blocks/iref_p.spice | layout/iref_p.py | PMOS diode and source, each eight series segments of 2.5/14 µm |
 | switch_pair | blocks/switch_pair.spice | layout/switch_pair.py | output and dump cascodes for each source, switches at their sources, level shifter 1.2 V to VDDA, drivers |
 | comparator | blocks/comparator.spice | layout/comparator.py | PMOS pair with a 4.3:1 cross-coupled load (0.3 µA tail), current-starved gain stage and inverter, last inverter on VDDD |
-| riso | blocks/riso.spice | no | four rhigh bars, 100 kΩ typical |
-| ostium | blocks/ostium.spice | no | top level and wire loads between the blocks; the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD |
+| riso | blocks/riso.spice | layout/riso.py | four rhigh bars, 100 kΩ typical |
+| ostium | blocks/ostium.spice | no | top level and estimated wire loads between the cells; the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD |
 | window counter | rtl/window_counter.sv | flow/run.sh | SystemVerilog, D sampled on the falling CLK edge, windows of at least 2048 cycles, over-range after 4095 |
 
 Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` writes into build/gmid (ostium/gmid.py).
@@ -111,7 +112,7 @@ A whole `bash .ci/run` took 61 minutes in the clean-clone run of 95e46a2 on 8 co
 
 The datasheet is doc/datasheet.md.
 
-`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml). `make vint` runs the loop at -80 and +80 nA at both ends of the electrode potential range at every corner, `make loopspread` runs 10 mismatch samples of the transistor loop at 0 and +80 nA beside the model's spread bench, and `make overload300` runs the overload bench at ±300 nA, which takes the integrator out of its band at tt and ss_cold. `make flow` takes the window counter through the OpenROAD flow and prints its violations and slack, and `make plots` runs the benches behind the datasheet's plots.
+`make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner without mismatch, `make leadin` compares windows after 64 and 900 lead-in cycles of one run, `make iref300` runs 300 mismatch samples of the reference imbalance, and `make crossings` runs each block's shortest bench and the loop at the crossings of the specification's ranges (benches/crossings.toml). `make vint` runs the loop at -80 and +80 nA at both ends of the electrode potential range at every corner, `make loopspread` runs 10 mismatch samples of the transistor loop at 0 and +80 nA beside the model's spread bench, `make overload300` runs the overload bench at ±300 nA, which takes the integrator out of its band at tt and ss_cold, and `make overload_long` holds ±300 nA for 1000 cycles on the transistor loop and on the model and runs the model's over-range case at both ends of the VINT range. `make headroom` prints vds − vdsat of the devices that bound the VINT range, over VINT at the three corners. `make flow` takes the window counter through the OpenROAD flow and prints its violations and slack, and `make plots` runs the benches behind the datasheet's plots.
 
 ## Model and logic
 
@@ -123,7 +124,7 @@ The `logic` bench drives the window counter in Icarus with the model's D records
 
 Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium (benches/loop_start.spice, benches/loop_latches.spice). The loop driver finds that equilibrium first, in a short run of the same instance with a 1 kΩ bench resistor from OUT to SUM and a bench current source on SUM that cancels the current the OTA would otherwise carry, so a mismatch sample starts from its own OTA offset and a loop bench can run samples. A loop run fails when ngspice reports an `.ic` or `.nodeset` on a node that the netlist lacks. Small-signal benches close the integrator's DC path with a 1e15 H bench inductor.
 
-The loop transients (conv, conv_full, conv_rstn, power, agreement, overload) run through ostium/transient.py. Every bench takes the electrode potential as a parameter (`{vint}` in the decks, SIGNOFF_VINT in the loop driver), 1.5 V unless a row sets it. The overload bench steps the sensor current source as a piecewise linear source, which the loop driver continues across its pieces. A conv run prints the charge balance of its window, the rebuilt current with the charge left on Cint, on the capacitance at SUM and on the electrode added back, with Cint and the capacitance at SUM measured by the passives bench on the same netlist and corner, and the bound that the capacitances' mismatch leaves on it. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
+The loop transients (conv, conv_full, conv_rstn, power, agreement, overload) run through ostium/transient.py. Every bench takes the electrode potential as a parameter (`{vint}` in the decks, SIGNOFF_VINT in the loop driver), 1.5 V unless a row sets it. The overload bench steps the sensor current source as a piecewise linear source, which the loop driver continues across its pieces. A conv run prints the charge balance of its window, the rebuilt current with the charge left on Cint, on the capacitance at SUM and on the electrode added back, with Cint and the capacitance at SUM measured by the capacitances bench (benches/model/capacitances.sp) on the whole core, the same netlist and corner, so the capacitance at SUM holds R_ISO's body, the switch_pair's output drains, the OTA's input and the SUM wire load, and the bound that the capacitances' mismatch leaves on it. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
 
 The noise figure is an estimate from `.noise`: ngspice has no periodic noise analysis and its devices are silent in transient. The bench reads the noise of the current into Cint in each switch state, averages the two spectra and weights them by the sinc² of a 2048-cycle conversion from 0.1 Hz to 1 MHz.
 
@@ -138,6 +139,9 @@ Each drawn cell has one KLayout script in layout/ that places the kit's PCells (
 | integrator | input pair as dummy, ABBA three times, dummy, in its own n-well on TAIL; folding sinks, cascodes and PMOS loads side by side; Cint and C_S each one cmim plate with the top plate on SUM |
 | switch_pair | each cascode pair as dummy, output, dump, dummy at one pitch and in one orientation; each switch in line with its cascode and strapped to its source in Metal1, its gate leaving on the other side; the input inverter's PMOS in a VDDD well of its own |
 | comparator | input pair as dummy, A B B A, dummy; the hysteresis load in one row as dummy, cR cL dL dR cL cR, dummy, so each device kind shares its centroid; LEFT and RIGHT tracks at least 1.5 µm apart |
+| bias_shared | the eight diode units and the two reference units in one NMOS row as dummy, D D R D D D D R D D, dummy, so both share the row's centroid; the eight PMOS diode units in one row between dummies; well ties along the rows, since a 90 µm unit is longer than a tie reaches |
+| bias | the four integrator and two comparator units in one NMOS row as dummy, I C I I C I, dummy; the four feed units in one PMOS row between dummies; the gate lines at the same places as in bias_shared, so the two cells abut |
+| riso | the four bars side by side at one pitch, with a bar at each end shorted to VSS as a dummy, so the outer bars etch like the inner ones |
 
 Each drawn cell has a configuration of its own (signoff/CELL.toml, kind analog, the three corners) with DRC, LVS, extraction and a row on that block alone. In signoff/ostium.toml the drawn cells are simulated from their extraction. Magic writes every finger as a device of its own, which turned the integrator's 14 devices into 121, so `make extract` merges parallel fingers back into the schematic's devices (ostium/merge.py) and keeps every wiring capacitance, and the converter's benches simulate that netlist.
 

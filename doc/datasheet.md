@@ -63,7 +63,18 @@ Below −125 nA and above +125 nA the counter reports over-range, with the sign 
 
 ## Electrode potential range
 
-Every block row holds with VINT from 1.1 to 2.0 V at every corner, and the channel's own rows on iref, ota and cmp sit at both ends (vint_* in the results). At the lower end the integrator's output cascode meets its folding node, which the integrator's own bias holds at 0.37 to 0.41 V, once OUT swings 0.6 V below VINT. The OTA's gain there falls from 65.5 dB at 1.1 V to 53.3 dB at 1.05 V at ff_hot (`signoff sim signoff/ostium.toml ota --corner tt,ss_cold,ff_hot --samples 0 --at vint=1.05,1.1,1.5,2.0,2.1`). At the upper end the comparator's tail device leaves saturation at ss_cold with 3.0 V: Δ is 89.6 mV at 2.0 V, but the decision delay grows from 391 ns to 583 ns at 2.1 V (the cmp sweep in doc/review_runs.md). The switch_pair cascodes bind only beyond these ends, and the steered charge per pulse stays at or below 0.15 fC at 1.1 V and 0.70 fC at 2.0 V (ss_cold, the pulse sweep in doc/review_runs.md), within its 2 fC. The whole loop at −80 and +80 nA rebuilds each current within 0.16 nA at both ends and every corner (`make vint`, with the tt runs at 2.0 V made again after the equilibrium fix in doc/failures.md). The sweeps, the loop runs and the limiting device at each corner are in doc/review_runs.md.
+Every block row holds with VINT from 1.1 to 2.0 V at every corner. The channel's own rows on iref, ota and cmp sit at both ends, and the mismatch rows among them (I+ − I−, Iref against IBIAS/8, Δ and SUM − VINT) run with 30 samples there (vint_* in the results). The whole loop at −80 and +80 nA rebuilds each current within 0.16 nA at both ends and every corner (`make vint`, doc/review_runs.md).
+
+A few devices leave saturation just inside the range at one corner (`make headroom`, which prints vds − vdsat of each device over VINT):
+
+| end | corner | device | vds = vdsat at VINT |
+|---|---|---|---|
+| low | ff_hot | integrator output cascode, with OUT 0.6 V below VINT | 1.13 V |
+| low | ss_cold | switch_pair sink cascode | 1.14 V |
+| high | ss_cold | switch_pair source cascode | 1.88 V |
+| high | ss_cold | comparator tail, with OUT 0.5 V above VINT / at balance | 1.92 V / 1.98 V |
+
+A cascode or tail device just out of saturation still passes its current, so these devices set how fast the rows fall off beyond the range, not the rows at its ends. At the lower end the integrator's output cascode meets its folding node, which the integrator's own bias holds at 0.37 to 0.41 V, and the OTA's gain falls from 65.5 dB at 1.1 V to 53.3 dB at 1.05 V at ff_hot. At the upper end at ss_cold, Δ is 89.6 mV at 2.0 V, but the decision delay grows from 391 ns to 583 ns at 2.1 V. The steered charge per pulse stays at or below 0.15 fC at 1.1 V and 0.70 fC at 2.0 V (ss_cold), within its 2 fC. These sweeps are in doc/review_runs.md.
 
 ## Overload and recovery
 

@@ -38,6 +38,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Gate lines beside the switch drain straps.** In the first switch_pair layout each NMOS switch's gate line ran for about 8 um beside its own Metal1 strap to the cascode, 1.1 to 1.2 fF of gate-to-drain coupling, and the SINK and SOURCE tracks ran beside the dhigh and dlow tracks. Every pulse then carried about -0.4 fC, so pulse_charge was 0.418, 0.551 and 0.262 fC at tt, ss_cold and ff_hot (`signoff run signoff/switch_pair.toml`). Removing couplings from the extracted netlist one group at a time put the strap couplings first. Each switch's gate now leaves on the side away from its strap and the SINK and SOURCE tracks moved, and the row gives 0.21, 0.431 and 0.119 fC.
 - **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on the kit's preprocessed SVaricap module in the temporary folder, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
+- **Well ties too far from a long PMOS unit.** The bias cells' PMOS units are 90 um long, and the kit's DRC wants every part of a PMOS device within 20 um of a well tie. Ties at the row ends, as iref_p has them, would leave most of each unit out of reach. The ties in bias_shared and bias run along the rows, above and below the PMOS row, and the farthest dummy edge is 18.5 um from one.
+- **Metal1 space to a substrate tie.** With xvcn moved under the gate-line tracks of bias_shared, its GB line sat 0.18 um from its own tie's Metal1 (M1.e, 0.22 um). The device moved up by 0.1 um.
+- **A row that took no supply.** riso's first configuration was refused because its deck never used `{vdd}`, which signoff asks of a bench judged at corners of supply. riso has no supply, and the row now gives that as its reason, since the corners bear on it through rhigh's process corner and temperature only.
 
 ## Whole loop
 
@@ -62,6 +65,10 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Plain runs counted as samples.** The first ostium/loopspread.py took every run whose header named a seed as a mismatch sample, but signoff writes a seed into the plain runs' headers too, so `python3 -m ostium.loopspread build/sim/loopspread/spec/conv` stopped with "seed 1: two runs at 0 nA". It now takes only runs whose header loads the kit's mismatch libraries, and a test holds a plain run with a seed.
 
+## Overload
+
+- **Recovery advice that missed the electrode's drift.** The datasheet advised taking the first window that opens five R_ISO·C_sensor after the return from an overload. Beyond Iref, once OUT is at its rail, the electrode drifts at (|Iin| - Iref)/C_sensor, 35 mV/ms at ±300 nA, and after the return the references take that charge back at only Iref less the base current. After 1000 cycles at ±300 nA D held for 2279 to 2288 cycles past the return, and the first window after that read 17 to 19 nA off the base current (`make overload_long`). The advice now counts from the first change of D after the return, and the model clips OUT at its measured swing, so its electrode drifts as the transistors' does.
+
 ## Model
 
 - **No load at OUT.** The model's comment said OUT's load only shapes the OTA's fast response. The OTA also charges about 66 fF at OUT (the comparator, FB's plate and the wiring), which sends more of each steered step through R_ISO, and the transistors' ramp was 0.76 % smaller than the model's. The passives bench now measures c_out and the model holds it.
@@ -74,6 +81,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Electrode potential
 
 - **Operating points lost away from 1.5 V.** With VINT a parameter, the iref bench's D-high operating point failed every gmin and source step at ss_cold and 1.7 V and fell back to a transient, which printed I- = 0. Nodesets on the drivers' outputs (dhigh, dlow), which follow D, fixed it in the iref and pulse benches. The ota and noise benches' operating points failed at tt near 2.0 V and at ss_cold at 1.7 V with the default gmin and converge with gmin 1e-15 S, with unchanged figures at 1.5 V.
+- **Imbalance of 246 nA in two mismatch samples at 2.0 V.** With the imbalance row run with 30 samples at both ends of the VINT range, two of the 30 samples at tt and 2.0 V printed I- = 0.02 nA: their D-high operating point failed every gmin and source step, and the transient op that followed left the sink off (`signoff sim signoff/ostium.toml iref --corner tt,ss_cold,ff_hot --samples 30 --at vint=1.1,2.0`). The iref bench now sets gmin to 1e-15 S, as the ota bench does, and every sample converges with figures unchanged where both converged.
+- **Headroom read from a transient op.** Without gmin 1e-15 S the headroom deck's operating point at ss_cold and 1.7 V failed every gmin and source step, and the transient op that followed gave a wrong state (1.85 V of headroom on the integrator's output cascode). The deck keeps the gmin, and ostium/headroom.py refuses any run that fell back to a transient op.
+- **A sweep written with dots.** `--at vint=0.8,0.9,...,2.2` passed "..." to ngspice as a value, which stopped with a number format error. The headroom target lists its 15 values, and the review notes give each sweep with the values it ran.
 
 ## Window counter and flow
 

@@ -219,6 +219,30 @@ An overload twice as large takes the integrator out of its band at tt and ss_col
 
 OUT reaches its rails and D holds there. After the return the loop needs 380 to 422 cycles before D changes again, because the charge stored on the electrode and on Cint leaves only at Iref less the base current, 75 nA. No charge is lost: the balance gives the base current within 0.06 nA. The runs took 943 to 960 cycles at about 50 cycles a minute, with no stray change of D and no flip rerun.
 
+### Beyond the references
+
+Once the input exceeds Iref and OUT is at its rail, the integrator no longer holds SUM. SUM moves until R_ISO carries Iref, and the electrode takes the rest of the input, so it drifts at (|Iin| - Iref)/C_sensor. `make overload_long` holds +-300 nA for 1000 cycles at tt, returns to +-50 nA and runs until the first window after the loop has resumed has closed (`signoff sim benches/overload_long.toml overload_long --corner tt --at iin=-300n,300n -j 2`). These runs were made on the five core cells' extraction with the bias and R_ISO as schematics, before those were drawn. The same bench prints the charge balance over the whole span, from the last rising edge of D before the step to the close of that window, against the mean applied input over the span (row overload_span at +-150 nA in CI).
+
+| figure | tt +300 | tt -300 |
+|---|---|---|
+| cycles out of the band (from cycle) | 930 (136) | 929 (137) |
+| changes of D while out of the band | 0 | 0 |
+| lowest / highest OUT (V) | 0.013 / 1.701 | 1.292 / 3.300 |
+| lowest / highest SUM (V) | 1.498 / 1.633 | 1.367 / 1.502 |
+| WE's drift at the rail, over the later half of it (mV/ms) | 34.90 | -34.91 |
+| (abs(Iin) - Iref)/C_sensor with the nominal Iref (mV/ms) | 35.0 | -35.0 |
+| WE at the return, from its value before the step (mV) | 140.4 | -140.1 |
+| cycles from the return to the first change of D | 2279 | 2288 |
+| first window after it, against the delivered current (nA) | 0.45 | 0.09 |
+| first window after it, against the base current (nA) | 19.34 | 16.86 |
+| charge balance of that window (nA) | 49.97 | -49.99 |
+| span of the whole-span balance (cycles) | 3542 | 3550 |
+| mean applied input over the span (nA) | 120.58 | -120.42 |
+| whole-span balance (nA) | 120.54 | -120.39 |
+| whole-span balance against the applied input (nA) | 0.045 | 0.032 |
+
+Both runs took 3648 cycles at 105 cycles a minute, with no stray change of D, no restart and no flip rerun. D holds for 930 cycles of the overload and for 2279 to 2288 cycles after the return, 9.1 ms, which the electrode's 140 mV on 5 nF at 75 nA gives. SUM moves by at most 133 mV from VINT, far from a junction. When D first changes again the electrode is still off its base value, and the first window after that reads 17 to 19 nA off the base current while it gives the current that R_ISO delivered within 0.45 nA. The whole-span balance holds the applied input within 0.045 nA, so no charge is lost during the overload.
+
 ## Electrode potential range
 
 VINT is a parameter `{vint}` (default 1.5 V) of every short bench deck: ota, ota_gain, cmp (its triangle's ends are offsets from VINT), iref and pulse (SUM held by `vsum sumforce 0 {vint}`), noise and model/passives. signoff appends `.param vint=X` after the deck for `--at vint=X`, and the model bench's adapted_deck appends the header's `.param` lines, which carry the same line. The loop decks take SIGNOFF_VINT through ostium/transient.py. Three bench fixes came with the sweeps, and none moves a figure at 1.5 V:
@@ -228,45 +252,55 @@ VINT is a parameter `{vint}` (default 1.5 V) of every short bench deck: ota, ota
 
 ### Result
 
-Every block row holds from VINT = 1.1 V to 2.0 V at tt, ss_cold and ff_hot, and the ota, cmp and pulse rows hold at ff_low (ff, 3.0 V, 85 C) at the upper end. The range falls 0.1 V short of 1.0 V at the lower end, and blocks/bias.spice cannot move that end, so the circuit is unchanged.
+Every block row holds from VINT = 1.1 V to 2.0 V at tt, ss_cold and ff_hot, and the ota, cmp and pulse rows hold at ff_low (ff, 3.0 V, 85 C) at the upper end. The range falls 0.1 V short of 1.0 V at the lower end, and the bias cannot move that end, so the circuit is unchanged.
 
-The table lists the devices in the order in which their rows fail. By vds - vdsat alone, the sink cascode at ss_cold (1.14 V) leaves saturation just before the integrator's xmcascr at ff_hot (1.13 V), but a cascode in triode still passes its current, and the pulse row holds down to 1.05 V.
+`make headroom` runs benches/headroom.sp, one operating point of the schematic blocks in the states where each device binds, over VINT from 0.8 to 2.2 V at the three corners, and ostium/headroom.py prints vds - vdsat of each device (PSP's vsat) at 1.1, 1.5 and 2.0 V and the VINT where it crosses zero. The table lists the devices in the order in which their rows fail. By vds - vdsat alone, the sink cascode at ss_cold (1.14 V) and the integrator's xmcascr at ff_hot (1.13 V) leave saturation just inside the lower end, and at ss_cold the source cascode (1.88 V) and the comparator's tail (1.92 V) just inside the upper end. A cascode or tail device just out of saturation still passes its current, and every row holds at both ends.
 
 | end | corner that binds | first device out of headroom | what happens |
 |---|---|---|---|
 | low, 1.1 V | ff_hot | integrator xmcascr (output cascode) at OUT = VINT - 0.6 V | vds - vdsat crosses zero at VINT = 1.13 V (tt 1.09, ss_cold 1.05): FOLDR sits at 0.37 to 0.41 V, set by the integrator's own xmcn, so OUT cannot go below about 0.5 V. OTA gain 65.5 dB at 1.1 V, 53.3 dB at 1.05 V. |
 | low, next | ss_cold | switch_pair xsinkcascode (gate VCN = IBIAS) | leaves saturation at VINT = 1.14 V (tt 1.09, ff_hot 1.04). Its source then follows SUM, and each switching event carries a fixed charge: 3.26 fC per pulse at 1.0 V for every pulse length and both directions, 0.74 fC at 1.05 V. Lowering VCN would move this, but not the OTA's end. |
-| high, 2.0 V | ss_cold | comparator xmtail | vds - vdsat crosses zero at VINT = 1.92 V with INN at VINT + 0.5 V and 1.98 V at balance (ff_low 2.08 and 2.16). Delta 89.6 mV, offset 1.2 mV, delay 391 ns at 2.0 V; 82.0 mV, 4.9 mV and 583 ns at 2.1 V; at 2.2 V the bench fails. |
-| high, next | ss_cold | switch_pair xsourcecascode (gate VCP) | leaves saturation at 1.88 V (ff_low 2.02, tt 2.25); the pulse charge grows to 0.70 fC at 2.0 V and 1.15 fC at 2.1 V, within 2 fC. |
+| high, 2.0 V | ss_cold | switch_pair xsourcecascode (gate VCP) | leaves saturation at 1.88 V (tt and ff_hot not within 2.2 V); the pulse charge grows to 0.70 fC at 2.0 V and 1.15 fC at 2.1 V, within 2 fC. |
+| high, next | ss_cold | comparator xmtail | vds - vdsat crosses zero at VINT = 1.92 V with INN at VINT + 0.5 V and 1.98 V at balance. Delta 89.6 mV, offset 1.2 mV, delay 391 ns at 2.0 V; 82.0 mV, 4.9 mV and 583 ns at 2.1 V; at 2.2 V the bench fails. |
 | high, then | ss_cold | integrator xmtail | 0.04 V of vds - vdsat left at 2.2 V: gain 77.0 dB at 2.2 V, 43.3 dB at 2.3 V. |
+
+vds - vdsat (V) at 1.1 / 1.5 / 2.0 V, from `make headroom`:
+
+| device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| integrator xmcascr, OUT = VINT - 0.6 V | +0.007 / +0.405 / +0.904 | +0.048 / +0.446 / +0.945 | -0.034 / +0.363 / +0.862 |
+| switch_pair xsinkcascode, D high | +0.008 / +0.403 / +0.900 | -0.042 / +0.351 / +0.847 | +0.061 / +0.457 / +0.953 |
+| comparator xmtail, INN = VINT + 0.5 V | +1.196 / +0.796 / +0.296 | +0.819 / +0.419 / -0.061 | +1.578 / +1.178 / +0.678 |
+| comparator xmtail, at balance | +1.267 / +0.867 / +0.367 | +0.880 / +0.480 / -0.017 | +1.657 / +1.257 / +0.757 |
+| switch_pair xsourcecascode, D low | +1.144 / +0.745 / +0.245 | +0.774 / +0.375 / -0.101 | +1.520 / +1.121 / +0.621 |
+| integrator xmtail | +1.563 / +1.165 / +0.668 | +1.136 / +0.738 / +0.240 | +1.994 / +1.596 / +1.098 |
+| iref_n xsink1 | +0.374 / +0.379 / +0.383 | +0.501 / +0.510 / +0.514 | +0.246 / +0.250 / +0.254 |
+| iref_p xsource1 | +0.455 / +0.455 / +0.454 | +0.608 / +0.607 / +0.560 | +0.308 / +0.307 / +0.307 |
 
 Iref is no limit: I+ - I- stays within 0.06 nA and the gain error within 0.08 % from 0.7 V to 2.5 V at every corner (iref_n's sink stack runs out below 0.7 V, iref_p's source stack above 2.5 V at ss_cold).
 
-The devices were read from a scratch operating point outside the project (/tmp/vint/op/gen.py: the schematic blocks, ngspice's `@n.X.nsg13_hv_Xmos[vsat]`, which is vds - vdsat of PSP), at 0.8 to 2.2 V.
+Node voltages at VINT = 1.5 V from the same target (V):
 
-Node voltages at VINT = 1.5 V from the same operating point (V; vds - vdsat of the top segment of iref_n's sink and iref_p's source in the last two rows):
+| node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCN (IBIAS) | 1.824 | 2.006 | 1.639 |
+| VCP | 1.323 | 0.770 | 1.879 |
+| SINK, with D high | 0.987 | 1.062 | 0.912 |
+| SOURCE, with D low | 2.362 | 1.971 | 2.757 |
+| integrator FOLDR, OUT = VINT - 0.6 V | 0.387 | 0.368 | 0.411 |
+| integrator VCN (its own xmcn) | 1.049 | 1.131 | 0.970 |
+| integrator TAIL | 2.001 | 2.152 | 1.851 |
+| comparator TAIL at balance | 2.276 | 2.387 | 2.164 |
 
-| node | tt | ss_cold | ff_hot | ff_low |
-|---|---|---|---|---|
-| VCN (IBIAS) | 1.824 | 2.006 | 1.639 | 1.639 |
-| VCP | 1.323 | 0.770 | 1.879 | 1.279 |
-| SINK, with D high | 0.987 | 1.062 | 0.912 | 0.912 |
-| SOURCE, with D low | 2.362 | 1.971 | 2.757 | 2.158 |
-| integrator FOLDR, OUT = VINT - 0.6 V | 0.387 | 0.368 | 0.411 | 0.410 |
-| integrator VCN (its own xmcn) | 1.049 | 1.131 | 0.970 | 0.970 |
-| integrator TAIL | 2.001 | 2.152 | 1.851 | 1.851 |
-| comparator TAIL at balance | 2.276 | 2.387 | 2.164 | 2.164 |
-| iref_n xsink1 margin | 0.379 | 0.510 | 0.250 | 0.250 |
-| iref_p xsource1 margin | 0.455 | 0.607 | 0.307 | 0.306 |
-
-A change in blocks/bias.spice could only move the switch cascodes, which bind after the integrator at the lower end and after the comparator at the upper end. It would also cost headroom where it is thin: SINK sits 0.25 V above the edge of iref_n's sink stack at ff_hot, and xvcp runs in weak inversion, so a denser xvcp raises VCP by only n·kT/q·ln of the density ratio, about 35 to 50 mV for four times the width.
+A change in the bias could only move the switch cascodes, which bind after the integrator at the lower end and beside the comparator at the upper end. It would also cost headroom where it is thin: SINK sits 0.25 V above the edge of iref_n's sink stack at ff_hot, and xvcp runs in weak inversion, so a denser xvcp raises VCP by only n·kT/q·ln of the density ratio, about 35 to 50 mV for four times the width.
 
 ### Sweeps
 
-    signoff sim signoff/ostium.toml iref --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.5,0.6,...,2.6
-    signoff sim signoff/ostium.toml ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.8,0.9,...,2.4
-    signoff sim signoff/ostium.toml ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=1.05,1.1,1.5,2.0,2.1
-    signoff sim signoff/ostium.toml cmp --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.9,1.0,1.1,1.2,1.5,1.8,1.9,2.0,2.1,2.2
+These sweeps ran before the bias and R_ISO were drawn, on the five drawn core cells' extraction and the other blocks' schematics. The tables give the values of VINT that each command ran.
+
+    signoff sim signoff/ostium.toml iref --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.5,0.6,0.7,1.1,1.5,2.0,2.5,2.6
+    signoff sim signoff/ostium.toml ota --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=1.0,1.05,1.1,1.2,1.5,1.8,2.0,2.1,2.2,2.3
+    signoff sim signoff/ostium.toml cmp --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=0.9,1.1,1.5,1.9,2.0,2.1,2.2
     signoff sim signoff/ostium.toml cmp --corner ss_cold --samples 0 -j 2 --at vint=1.95,2.05,2.15
     signoff sim signoff/ostium.toml pulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at vint=1.0,1.1,1.2,1.8,1.9,2.0,2.1
     signoff sim signoff/ostium.toml pulse --corner ss_cold --samples 0 -j 2 --at vint=1.05,1.08
