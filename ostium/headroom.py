@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from ostium import model
+
 BENCH = "headroom"
 REPORTED = (1.1, 1.5, 2.0)
 NODE_VINT = 1.5
@@ -31,7 +33,6 @@ NODES = {
     "cmp_tail_v": "comparator TAIL at balance",
 }
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 RUN = re.compile(r"^(\w+?)_vint_([0-9.eE+-]+)$")
 MISSING_NODE = re.compile(r"(IC|NODESET) on non-existent node", re.I)
 TRANSIENT_OP = re.compile(r"Transient op started", re.I)
@@ -56,24 +57,10 @@ def read_log(path):
     if TRANSIENT_OP.search(text):
         raise HeadroomError(f"{path}: the operating point failed and fell back to a transient op")
 
-    found = {}
-    for line in text.split("\n"):
-        match = FIGURE.match(line)
-        if not match or match[1] not in names:
-            continue
-        if match[1] in found:
-            raise HeadroomError(f"{path}: {match[1]} printed twice")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise HeadroomError(f"{path}: {match[1]} is not a number: {match[2]!r}")
-        if not math.isfinite(value):
-            raise HeadroomError(f"{path}: {match[1]} = {match[2]}")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise HeadroomError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return model.read_figures(text, names, path)
+    except model.ModelError as error:
+        raise HeadroomError(str(error))
 
 
 def read_runs(folder):

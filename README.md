@@ -116,7 +116,7 @@ The datasheet is doc/datasheet.md.
 
 ## Model and logic
 
-The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents, the load at OUT, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse and benches/model/passives.sp), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
+The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents switched a steering delay after the CLK edge, the load at OUT, OUT's swing limits, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. With OUT at a limit the OTA no longer moves it, so SUM runs away until R_ISO carries Iref and the electrode drifts with the rest of the input. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse, benches/model/passives.sp for R_ISO, OUT's load and swing, the OTA's even-order term, the comparator's delay on a ramp and the steering delay, and benches/model/capacitances.sp for Cint and the capacitance at SUM on the whole core), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. Its model side runs without input noise, as the transistor transient has none. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
 
 The `logic` bench drives the window counter in Icarus with the model's D records for constant inputs, over-range cases and a reset in mid-conversion, and compares every report with the window rules of ostium/reconstruct.py, which the model and the reconstruction share. It also counts unknown outputs after reset. The `conv_rstn` bench (ostium/reset.py) runs the transistor loop at +80 nA and then drives the counter's RTL in Icarus with that run's D and RSTN low for 1 ms in mid-window. RSTN reaches only the counter and the counter only listens to D, so the two runs in sequence are the run of the whole channel. It prints how far WE moves from RSTN's fall to the close of the next window, and that window's current. The `flow` bench runs flow/run.sh, which takes the counter through the stock OpenROAD flow with its slow and fast corners and checks the result's DRC and timing at each corner with a 5 % derate.
 

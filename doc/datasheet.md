@@ -20,10 +20,10 @@ and one LSB of a 2048-cycle conversion is 0.12 nA, since one decision that chang
                                          ├── C_S 2 pF to VSS                                                    │
                                          ├── +Iref  iref_p ──┐                                                  │
                                          └── -Iref  iref_n ──┴── switch_pair (cascodes switched at their sources)┘
-                 IBIAS 1 uA ── bias ── IOTA, ICMP, IFEED, VCP
+                 IBIAS 1 uA ── bias_shared ── GB, GPB, VCP, VCN ── bias ── IOTA, ICMP, IFEED
 ```
 
-The integrator, switch_pair, iref_n, iref_p and comparator are drawn (doc/figures). The bias block, R_ISO and the top level are schematics with estimated wire loads, and the decision flip-flop is the kit's sg13g2_dfrbpq_1.
+Every analog cell is drawn (doc/figures): bias_shared, bias, R_ISO (riso), the integrator, switch_pair, iref_n, iref_p and the comparator. bias_shared holds the diodes that one channel or several share, and bias holds the channel's own unit devices fed from its gate lines. The top level joins the cells with estimated wire loads, and the decision flip-flop is the kit's sg13g2_dfrbpq_1.
 
 ## Ports
 
@@ -80,19 +80,28 @@ A cascode or tail device just out of saturation still passes its current, so the
 
 The sensor current reaches the loop through R_ISO and the sensor's own capacitance, so a step of the input arrives at SUM with R_ISO·C_sensor, 0.5 ms at tt, 0.73 ms at ss_cold and 0.33 ms at ff_hot with 5 nF. During an overload the electrode moves by ΔIin·R_ISO and stores that charge, and after the return it gives the charge back through R_ISO. The loop counts what R_ISO delivers, so the first windows after any step of the input read the sensor network's settling and not yet the new current.
 
-The overload bench drives the transistor loop from ±50 nA to ±150 nA for 200 cycles and back, with 1 µs edges. At tt and ss_cold the current through R_ISO stays near Iref for those 200 cycles and the loop keeps converting. At ff_hot the integrator leaves its band for the last 24 to 26 cycles and D holds its level. A review run at ±300 nA (`make overload300`) takes the integrator to its rails at tt and ss_cold as well, for 105 to 130 cycles, and D holds there too.
+Beyond Iref the loop can no longer hold the electrode. Once OUT reaches its rail, the integrator stops holding SUM, which moves until R_ISO carries Iref, and the electrode drifts with the rest of the input:
 
-| figure | ±150 nA, tt | ±150 nA, ss_cold | ±150 nA, ff_hot | ±300 nA, tt | ±300 nA, ss_cold |
-|---|---|---|---|---|---|
-| cycles with OUT more than 0.6 V from VINT | 0 | 0 | 24 to 26 | 129 to 130 | 105 to 107 |
-| changes of D while OUT is out of its band | | | 0 | 0 | 0 |
-| largest move of WE from VINT (mV) | 13.0 | 17.0 | 9.5 | 33.5 | 36.3 |
-| cycles from the return to the next window's opening | 35 to 37 | 1 to 8 | 73 to 74 | 416 to 422 | 381 to 384 |
-| that window against the current R_ISO delivered in it (nA) | 0.16 | 0.39 | 0.25 | 0.12 to 0.45 | 0.29 |
-| that window against the base current (nA) | 25.6 | 35.9 | 11.5 | 16.8 to 19.3 | 25.4 to 25.6 |
-| charge balance of that window against the base current (nA) | 0.03 | 0.06 | 0.05 | 0.01 to 0.03 | 0.03 to 0.06 |
+    dWE/dt = (|Iin| − Iref) / C_sensor
 
-The ±150 nA figures are from CI's run (README.md), the ±300 nA figures from `signoff sim signoff/ostium.toml overload --corner tt,ss_cold --at iin=-300n,300n -j 4 --out build/sim/overload300`, and a single figure is the worse of the two polarities. After the larger overload the loop needs 1.5 to 1.7 ms before D changes again, because the charge stored on the electrode and Cint leaves only at Iref less the base current. The charge balance, which adds back the charge on the electrode, gives the base current within 0.06 nA in every run, so no charge is lost in the overload. A host should therefore take the first window whose opening lies five R_ISO·C_sensor after the return, or after an over-range report, as the first right reading.
+which is 35 mV/ms at ±300 nA with 5 nF. D holds its level meanwhile. After the return the references take the electrode's charge back at only Iref less the base current, so D stays held for C_sensor·ΔWE/(Iref − |Ibase|). When D first changes again, the electrode still holds some charge, which leaves through R_ISO with R_ISO·C_sensor. A host must therefore take as the first right reading the first conversion that opens four R_ISO·C_sensor after the first change of D that follows the return (2.0 ms at tt, 2.9 ms at ss_cold), and after an over-range report it waits for that change of D as well.
+
+| figure | ±150 nA, 200 cycles | ±300 nA, 200 cycles | ±300 nA, 1000 cycles |
+|---|---|---|---|
+| cycles with OUT more than 0.6 V from VINT, tt | 0 | 129 to 130 | 929 to 930 |
+| changes of D while OUT is out of its band | 0 (ff_hot) | 0 | 0 |
+| electrode drift at the rail, tt (mV/ms) | | | 34.90 (model 34.95) |
+| largest move of WE from VINT, tt (mV) | 13.0 | 33.5 | 145.3 (model 145.4) |
+| highest / lowest SUM, tt (V) | | | 1.633 / 1.367 (model 1.633 / 1.367) |
+| cycles from the return to the first change of D, tt | | 414 to 422 | 2279 to 2288 (model 2285 to 2292) |
+| first window after the return, against the current R_ISO delivered in it (nA) | 0.04 to 0.39 | 0.12 to 0.45 | 0.09 to 0.45 |
+| first window after the return, against the base current (nA) | 10.8 to 35.9 | 16.8 to 25.6 | 16.9 to 19.3 (model 16.6 to 17.7) |
+| whole conversion opening 3 / 4 / 5 R_ISO·C_sensor after that change, against the base current, tt (nA) | | | model 0.12 / 0.02 to 0.05 / 0.01 |
+| charge balance from the last rising edge of D before the step to the close of that window, against the mean applied input (nA) | see results, row overload_span | | 0.03 to 0.05 |
+
+The ±150 nA figures are from CI's run at every corner (README.md), the ±300 nA, 200-cycle figures from `make overload300` at tt and ss_cold, and the 1000-cycle figures from `make overload_long` at tt (the transistor loop with the five core cells extracted, and the model beside it). The whole-span charge balance holds the applied input within 0.05 nA in every run, so no charge is lost while OUT is at its rail.
+
+An over-range report comes after 4095 cycles without a closing edge, 16.4 ms. The model held ±200 nA that long from a settled start at every corner and at both ends of the VINT range (`make overload_long`). The electrode then sits about 250 mV from VINT, and SUM moves at most 240 mV. Its nearest approach to forward-biasing a junction of the output cascodes' drains, taken at 0.5 V of forward bias, is 1.27 V away, at ss_cold, +200 nA and VINT 2.0 V (SUM 2.234 V against VDDA 3.0 V), so no charge leaks there.
 
 ## Window counter
 
@@ -167,11 +176,15 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 | iref_p | ![iref_p](figures/iref_p.png) | 1257 |
 | switch_pair | ![switch_pair](figures/switch_pair.png) | 1181 |
 | comparator | ![comparator](figures/comparator.png) | 2390 |
+| bias_shared | ![bias_shared](figures/bias_shared.png) | 9352 |
+| bias | ![bias](figures/bias.png) | 6288 |
+| riso | ![riso](figures/riso.png) | 270 |
 
 ## Limitations
 
 - The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - Under mismatch each block bench of the model takes its own draw, so the spread figures of the model come from parameters that are not those of one instance. Ten samples of the transistor loop gave the same offset and gain spread within their sampling error (make loopspread), but CI's spread rows stay on the model, since the loop's samples take about 4 hours of one thread.
-- After any step of the sensor current, an overload included, a window follows the sensor network's settling, R_ISO times the sensor capacitance (0.33 to 0.73 ms with 5 nF).
+- After any step of the sensor current, an overload included, a window follows the sensor network's settling, R_ISO times the sensor capacitance (0.33 to 0.73 ms with 5 nF). Beyond Iref the electrode drifts once OUT is at its rail, and the first right reading comes four R_ISO·C_sensor after the first change of D that follows the return.
+- The model clips OUT at a fixed swing limit measured with SUM overdriven by 50 mV. The transistors' lower limit moves with the overdrive (0.08 V after 200 cycles at 300 nA, 0.01 V after 1000), which moves neither the electrode's drift nor SUM's excursion, since R_ISO carrying Iref sets both.
 - The reset run is made at tt alone. RSTN reaches only the counter, so the loop in that run is the loop of the conversion rows, which run at every corner.
 - The counter block's DRC leaves out the density rules, which hold for a whole chip after fill.

@@ -243,6 +243,34 @@ Once the input exceeds Iref and OUT is at its rail, the integrator no longer hol
 
 Both runs took 3648 cycles at 105 cycles a minute, with no stray change of D, no restart and no flip rerun. D holds for 930 cycles of the overload and for 2279 to 2288 cycles after the return, 9.1 ms, which the electrode's 140 mV on 5 nF at 75 nA gives. SUM moves by at most 133 mV from VINT, far from a junction. When D first changes again the electrode is still off its base value, and the first window after that reads 17 to 19 nA off the base current while it gives the current that R_ISO delivered within 0.45 nA. The whole-span balance holds the applied input within 0.045 nA, so no charge is lost during the overload.
 
+The model runs the same case beside it (`signoff sim benches/overload_long.toml model_overload_long --corner tt --at iin=-300n,300n -j 2`, part of `make overload_long`). Its OUT is clipped at the swing limits that the passives bench measures (0.042 and 3.300 V at tt, with SUM overdriven by 50 mV), and with OUT at a limit the OTA no longer moves it. It also times the first right reading: the error of a whole 2048-cycle conversion that opens on the first rising edge a given number of R_ISO·C_sensor after the first change of D after the return.
+
+| figure | model +300 | transistors +300 | model -300 | transistors -300 |
+|---|---|---|---|---|
+| WE's drift at the rail (mV/ms) | 34.95 | 34.90 | -34.97 | -34.91 |
+| (abs(Iin) - Iref)/C_sensor with the measured Iref (mV/ms) | 34.99 | | -34.99 | |
+| lowest / highest SUM (V) | 1.499 / 1.633 | 1.498 / 1.633 | 1.367 / 1.502 | 1.367 / 1.502 |
+| largest WE move from VINT (mV) | 145.4 | 145.3 | 145.3 | 145.2 |
+| cycles from the return to the first change of D | 2285 | 2279 | 2292 | 2288 |
+| first window after the return, against the base current (nA) | 17.75 | 19.34 | 16.63 | 16.86 |
+| conversion opening 0 / 1 / 2 R_ISO·C_sensor after that change (nA) | 2.56 / 0.93 / 0.33 | | 2.35 / 0.85 / 0.29 | |
+| conversion opening 3 / 4 / 5 R_ISO·C_sensor after that change (nA) | 0.12 / 0.05 / 0.01 | | 0.12 / 0.02 / 0.01 | |
+
+A conversion that opens four R_ISO·C_sensor after the first change of D reads the base current within one count of a whole conversion (0.12 nA), and the datasheet takes that as the first right reading.
+
+The counter reports over-range after 4095 cycles without a closing edge. The model held +-200 nA that long from a settled start at 0 nA, at both ends of the VINT range and every corner (`signoff sim benches/overload_long.toml model_over_range --corner tt,ss_cold,ff_hot --at iin=-200n,200n -j 2 --at vint=1.1,2.0`, part of `make overload_long`). The margin is the distance of SUM from forward-biasing the output cascodes' drains, taken as 0.5 V below VSS for the NMOS drain and 0.5 V above VDDA for the PMOS drain.
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| lowest / highest SUM (V), +200 nA, VINT 1.1 V | 1.097 / 1.338 | 1.098 / 1.335 | 1.097 / 1.340 |
+| lowest / highest SUM (V), -200 nA, VINT 1.1 V | 0.863 / 1.103 | 0.866 / 1.102 | 0.861 / 1.103 |
+| lowest / highest SUM (V), +200 nA, VINT 2.0 V | 1.997 / 2.237 | 1.998 / 2.234 | 1.997 / 2.240 |
+| lowest / highest SUM (V), -200 nA, VINT 2.0 V | 1.762 / 2.003 | 1.765 / 2.002 | 1.760 / 2.003 |
+| WE from VINT at the report (mV) | 249.5 to 250.1 | 252.2 to 252.7 | 247.6 to 248.3 |
+| smallest junction margin (V) | 1.363 | 1.266 | 1.361 |
+
+SUM stays more than 1.2 V from either junction, so an over-range input loses no charge there. The electrode then sits 0.25 V from VINT, which the references take back at Iref less the input once it returns.
+
 ## Electrode potential range
 
 VINT is a parameter `{vint}` (default 1.5 V) of every short bench deck: ota, ota_gain, cmp (its triangle's ends are offsets from VINT), iref and pulse (SUM held by `vsum sumforce 0 {vint}`), noise and model/passives. signoff appends `.param vint=X` after the deck for `--at vint=X`, and the model bench's adapted_deck appends the header's `.param` lines, which carry the same line. The loop decks take SIGNOFF_VINT through ostium/transient.py. Three bench fixes came with the sweeps, and none moves a figure at 1.5 V:
