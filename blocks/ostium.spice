@@ -19,6 +19,8 @@ xswitch_pair VDDA VDDD VSS DQ SUM SINK SOURCE IBIAS VCP switch_pair
 xcomparator VDDA VDDD VSS VINT OUT ICMP CMP comparator
 
 * WIRE LOADS
+* Between the cells, until the channel is drawn whole. bias abuts bias_shared with the gate lines
+* running straight on, so GB, GPB, VCP and VCN carry the cells' own extracted wiring alone.
 xcwsum SUM VSS cparasitic c=15f
 xcwout OUT VSS cparasitic c=10f
 xcwfb FB VSS cparasitic c=5f
@@ -31,10 +33,6 @@ xcwiota IOTA VSS cparasitic c=5f
 xcwicmp ICMP VSS cparasitic c=5f
 xcwdq DQ VSS cparasitic c=5f
 xcwcmp CMP VSS cparasitic c=5f
-xcwvcn IBIAS VSS cparasitic c=10f
-xcwgb GB VSS cparasitic c=20f
-xcwgpb GPB VDDA cparasitic c=10f
-xcwvcp VCP VSS cparasitic c=10f
 .ends
 
 .subckt ostium VDDA VDDD VSS IBIAS VINT WE CLK D

@@ -168,7 +168,7 @@ The runs named here are recorded in doc/review_runs.md.
    * - V3
      - The agreement bench drew seeded input noise on its model side against a noiseless transistor transient; a 15 uV change of drift moved the model's count of changes of D at 0 nA by 10.
      - toggle row rests on one noise seed
-     - The agreement bench runs its model side without input noise.
+     - The agreement bench runs its model side without input noise. Without it the count at 0 nA left 10 %, from a steering delay that the model lacked (about 11 ns from the CLK edge to the switched current at tt), which the passives bench now measures and the model carries.
      - own row toggle_agreement (tt, -80, 0 and +80 nA); tests/test_agreement.py
    * - V4
      - The mismatch rows ran only at VINT 1.5 V, and within the stated range the comparator tail (ss_cold, from 1.92 V), the source cascode (ss_cold, 1.88 V) and the sink cascode (ss_cold, 1.14 V) reach vds = vdsat; the table of those devices came from a script outside the project, and S2 said otherwise.

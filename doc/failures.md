@@ -77,6 +77,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Plot and table from rounded parameters.** The transfer plot rebuilt the model from parameters printed to six digits and gave an INL of 0.0076 nA where the model bench gave 0.0065 nA, because the INL of 16 conversions moves with the last digits. The model bench now prints its parameters to 17 digits, and the plot's title names its run.
 - **Femtocoulombs under pytest.approx.** pytest.approx has an absolute tolerance of 1e-12 by default, so every comparison of charges in coulombs passed, and a swapped sink and source table went unseen. Each such test now gives its own tolerance.
 - **Vectors lost between analyses.** A `let` vector of the passives deck was gone after the next analysis opened a new plot ("vector c_out_high is not available"), and the bench failed. Values that cross analyses are kept in `set` variables.
+- **Toggle count beyond 10 % once the model ran without noise.** With the agreement bench's model side noiseless, the count of changes of D at 0 nA left the toggle_agreement bound. The model switched the steered current at the CLK edge, but the flip-flop, level shifter, drivers and the cascodes' source nodes move it about 11 ns later at tt, so each switching cycle's step of OUT was 1.3 to 1.4 mV too large. The passives bench now measures this steering delay, the model switches its current that long after the comparator's delay, and the count is 97 against 105 (8.2 %).
+- **Edge-charge test blind to a swap.** The test of the charge at each edge of D used equal long-pulse charges for sink and source, so swapping the long-pulse halves passed. It now uses -0.12 and -0.19 fC and checks single edges, and each of four swaps fails it.
+- **Model tests broken by a new block bench.** Adding the capacitances bench to the model's block benches made a spread test fail with KeyError, since its canned bench results had no entry for it. The test's canned results now hold one.
 
 ## Electrode potential
 

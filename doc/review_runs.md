@@ -135,16 +135,17 @@ The model now carries four more measured effects. Each edge of D puts the net ch
 
 With the pulse charges set to zero and the same seeds, the INL is 0.0064, 0.0060 and 0.0062 nA. The difference of the two sets of means deviates from its own straight line by 8.8, 9.4 and 3.2 pA, which is the bow that the pulse charge adds. The spread bench leaves the pulse bench out, since about a minute of simulation per sample buys 2 to 15 pA of offset and no visible gain error. `signoff sim signoff/ostium.toml spread --corner tt --samples 3 -j 3 --out build/sim/mend-spread` then took about 42 s a sample, passives bench included, and gave offsets of -0.061 to +0.149 nA and gain errors of -0.35 to +0.57 %.
 
-The toggle counts of the compared 256-cycle window are below, as transistor count / model count (difference in percent of the transistor count). The second row is `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3 --out build/sim/mend-agreement`, whose model had c_out but neither of the last two effects, and the first row is the same command with `--out build/sim/model-agreement`, run before c_out. The third row is the model side alone on the loop records of build/sim/mend-agreement with the step delay of 384 ns, from a scratch script outside the project (build/sim/mend-try/try4.py) that calls ostium.agreement's own functions. The last row is `python3 -m ostium.agreement --loop build/sim/mend-agreement/spec/agreement/tt_iin_0.0/loop.npz` (with that run's header and netlist, likewise at -80 and +80 nA) and the whole bench again with the model as it now stands, `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3 --out build/sim/mend-agreement-final`, which met toggle_agreement. Both gave the same figures, and the transistor loop gave the same records in every run.
+The toggle counts of the compared 256-cycle window are below, as transistor count / model count (difference in percent of the transistor count). The second row is `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3 --out build/sim/mend-agreement`, whose model had c_out but neither of the last two effects, and the first row is the same command with `--out build/sim/model-agreement`, run before c_out. The last row is `python3 -m ostium.agreement --loop build/sim/mend-agreement/spec/agreement/tt_iin_0.0/loop.npz` (with that run's header and netlist, likewise at -80 and +80 nA) and the whole bench again with the model as it now stands, `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3 --out build/sim/mend-agreement-final`, which met toggle_agreement. Both gave the same figures, and the transistor loop gave the same records in every run.
 
 | model | -80 nA | 0 nA | +80 nA |
 |---|---|---|---|
 | without c_out | | 97 / 123 (26.8) | 47 / 49 (4.3) |
 | c_out | 45 / 45 (0) | 97 / 123 (26.8) | 47 / 47 (0) |
-| c_out and ota_even | | 97 / 113 (16.5) | 47 / 47 (0) |
 | c_out, ota_even and the ramp delay | 45 / 45 (0) | 97 / 101 (4.1) | 47 / 47 (0) |
 
 The rebuilt currents of the last row differ from the transistors' by 0.000, 0.000 and 0.169 nA, and the model's first 100, 140 and 153 decisions from the opening match the transistors'.
+
+The model side of those runs drew seeded input noise, 0.375 nA rms a cycle, which the transistor transient does not have. The agreement bench now runs its model side without noise. Without noise the count at 0 nA left the 10 % bound, and the cause was a delay that the model lacked. The model switched the steered current at the CLK edge, while the flip-flop, the level shifter, the drivers and the cascodes' source nodes take about 11 ns at tt to move it, so each switching cycle's step of OUT came out 1.3 to 1.4 mV too large. The passives bench now measures that steering delay as the charge-equivalent delay of the current after Q changes, with the kit flip-flop, the bias, iref_n, iref_p and switch_pair and the core's wire loads, and the model switches its current that long after the comparator's delay. `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3`, with every analog cell drawn, then gave 45 / 45 (0), 97 / 105 (8.2) and 47 / 47 (0) changes, rebuilt currents within 0.000, 0.000 and 0.169 nA of the transistors', and 134 matching decisions from the opening at 0 nA. The count at 0 nA stays fragile: a change of 1 % in Delta or Cint, or of 20 µV in the OTA's offset, moves it by 4 to 14 changes, since the loop sits between its two patterns there.
 
 At 0 nA one cycle's ramp (159 mV) is below 2 Delta (219 mV), so both the six-cycle pattern 111000 and the four-cycle pattern 1100 are stable, and a slow drift of OUT at the decision instants decides which one runs. The drift comes from the electrode settling towards SUM's mean through R_ISO (time constant 0.5 ms). Without ota_even, SUM's mean in the model sat 15 µV above the transistors', the drift was 2.0 mV a period against 0.87, and the model left 111000 after 5 periods. With ota_even the drifts agree to about 0.1 mV a period. The transistor record then shows D falling once OUT passes 113.7 mV at the instant 384 ns before the clock edge, 4.2 mV beyond the static trip point. This is the comparator's longer delay on a ramp, and with the ramp delay the model's first 1100 comes at cycle 137 of the window, against cycle 149 in the transistors. Both then mix the two patterns.
 
@@ -165,7 +166,20 @@ The loop benches now start each run from its own instance (ostium/transient.py, 
 | gain error, sigma ± its standard error (%) | 0.350 ± 0.082 | 0.367 ± 0.087 |
 | gain error, mean ± 3 sigma (%) | -1.076 to +1.022 | -1.224 to +0.978 |
 
-Every difference lies within the combined sampling error of the two columns (the largest, the gain's mean, is 0.096 % against 0.16 %), so the model's blocks are not wrong in a way that 10 samples can show, and the model was not changed. The 20 sample runs rebuilt -0.49 to +0.49 nA at 0 nA and 79.37 to 80.32 nA at +80 nA in their 256-cycle windows, at 24 to 48 cycles a minute, with no stray change of D. The equilibrium of SUM that each run starts from lay at 1.4972 to 1.5014 V. The conversion_offset and conversion_gain rows of CI stay on the spread bench's 30 samples, since 20 loop runs take about 4 hours of one thread.
+Every difference lies within the combined sampling error of the two columns (the largest, the gain's mean, is 0.096 % against 0.16 %), so the model's blocks are not wrong in a way that 10 samples can show, and the model was not changed. These runs were made with the bias and R_ISO as schematics. The 20 sample runs rebuilt -0.49 to +0.49 nA at 0 nA and 79.37 to 80.32 nA at +80 nA in their 256-cycle windows, at 24 to 48 cycles a minute, with no stray change of D. The equilibrium of SUM that each run starts from lay at 1.4972 to 1.5014 V. The conversion_offset and conversion_gain rows of CI stay on the spread bench's 30 samples, since 20 loop runs take about 4 hours of one thread.
+
+ostium/loopspread.py now also checks each run's start. The charge balance adds the electrode's charge back, so it cannot see a start away from the instance's own equilibrium, but the rebuilt current of the window does. The script fails a run whose rebuilt current lies more than one integrator step, (Iref + |Iin|)/N, from its balance. `make loopspread` ran again with every analog cell drawn (`signoff sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n -j 4`, then the script and the spread bench as above). Every run passed the check, the largest difference being 0.355 nA against a step of 0.486 nA (sample 2 at 0 nA), at 60 cycles a minute on average.
+
+| figure, 10 samples at tt, every cell drawn | transistor loop | model (spread bench) |
+|---|---|---|
+| offset, mean ± its standard error (nA) | -0.039 ± 0.034 | +0.065 ± 0.091 |
+| offset, sigma ± its standard error (nA) | 0.108 ± 0.025 | 0.288 ± 0.068 |
+| offset, mean ± 3 sigma (nA) | -0.362 to +0.285 | -0.799 to +0.929 |
+| gain error, mean ± its standard error (%) | -0.001 ± 0.131 | -0.089 ± 0.094 |
+| gain error, sigma ± its standard error (%) | 0.414 ± 0.098 | 0.298 ± 0.070 |
+| gain error, mean ± 3 sigma (%) | -1.241 to +1.240 | -0.982 to +0.804 |
+
+The draws changed with the netlist, since the bias now holds separate unit devices. The offset's sigma on the loop, 0.108 nA, now lies below the model's 0.288 nA by more than their combined sampling error, while the gain's sigmas agree. The model's offset spread comes from the imbalance of its iref bench, and so on these samples it is the wider of the two, which keeps the conversion_offset row on the safe side. Ten samples cannot tell a fault in the model from a low draw on the loop, and no change was made for it.
 
 ## Overload and recovery
 
