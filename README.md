@@ -49,7 +49,7 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit 95e46a2, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration the integrator, iref_n, iref_p, switch_pair and comparator are simulated from their extracted layouts (marked x), and bias, riso and the top level from their schematics with estimated wire loads (marked s). A row that uses both is marked x+s, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum. The rows of the specification's table and the own rows that were there before gave the same figures as the earlier clean-clone runs of 5a7ec49, 87aa4ae, c57da84 and 8574b80, except the model's rows, whose model now holds more measured effects.
+The figures below come from `bash .ci/run` in a clean clone of commit ed91df3, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration every analog cell (bias_shared, bias, riso, the integrator, iref_n, iref_p, switch_pair and the comparator) is simulated from its extracted layout, and the top level from its schematic, with estimated wire loads on the nets between the cells and the kit's flip-flop and inverter from their SPICE (marked x+s). A row on a drawn cell alone is marked x, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -58,33 +58,37 @@ The figures below come from `bash .ci/run` in a clean clone of commit 95e46a2, r
 | OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | x | ota |
 | loop phase margin | ≥ 60 deg | 89.8 | 81.7 | 105.0 | x+s | ota |
 | hysteresis Δ | 60 to 150 mV | 109.4 | 91.1 | 122.7 | x | cmp |
-| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -0.97 to +1.13 | -1.06 to +1.24 | -0.90 to +1.05 | x+s | iref |
+| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -1.05 to +1.14 | -1.14 to +1.25 | -0.98 to +1.06 | x+s | iref |
 | input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 8.3 | | | x+s | noise |
 | analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 22.3 | | | x+s | power |
 | model against transistors at -80 / 0 / +80 nA | ≤ 2 nA | 0.00 / 0.00 / 0.17 | | | m, x+s | agreement |
-| INL on the model with the charge per pulse, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0082 | 0.0087 | 0.0069 | m | model |
+| INL on the model with the charge per pulse, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0084 | 0.0096 | 0.0067 | m | model |
 | window counter bench, failures | 0 | 0 | | | RTL | logic |
 | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | route and DRC violations | 0 | 0 | | | routed block | flow |
 | setup / hold slack, worst of slow and fast with 5 % derate | ≥ 0 ns | 1900.04 / 0.11 | | | routed block | flow |
-| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.18 | 0.41 | 0.09 | x+s | pulse |
-| Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.06 to +1.20 | -1.20 to +1.18 | -0.96 to +1.20 | x+s | iref |
+| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.17 | 0.41 | 0.08 | x+s | pulse |
+| Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -0.87 to +0.95 | -1.02 to +0.93 | -0.77 to +0.94 | x+s | iref |
 | SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.8 to +6.4 | -6.1 to +5.9 | -7.4 to +7.1 | x | ota |
 | Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.7 to 120.1 | 80.4 to 101.7 | 112.0 to 133.5 | x | cmp |
 | WE move from RSTN's fall through 1 ms low at +80 nA to the next window's close (own row, review R5) | ≤ 1 mV | 0.06 | | | x+s, RTL | conv_rstn |
 | first window after that reset, \|error\| (own row, review R5) | ≤ 4 nA | 0.11 | | | x+s, RTL | conv_rstn |
-| conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.48 to +0.56 | | | m, x+s | spread |
-| conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.20 to +1.06 | | | m, x+s | spread |
-| changes of D in the compared window, model against transistors, at -80 / 0 / +80 nA (own row) | ≤ 10 % | 0.0 / 4.1 / 0.0 | | | m, x+s | agreement |
+| conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.52 to +0.57 | | | m, x+s | spread |
+| conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -0.94 to +0.87 | | | m, x+s | spread |
+| changes of D in the compared window, model against transistors, at -80 / 0 / +80 nA (own row) | ≤ 10 % | 0.0 / 8.2 / 0.0 | | | m, x+s | agreement |
 | first window after 200 cycles at -150 / +150 nA, against the current R_ISO delivered (own row) | ≤ 4 nA | 0.16 / 0.12 | 0.39 / 0.14 | 0.04 / 0.25 | x+s | overload |
 | changes of D while OUT is out of its band in that overload, -150 / +150 nA (own row) | 0 | | | 0 / 0 | x+s | overload |
-| I+ - I- at VINT 1.1 / 2.0 V (own row) | within ±3 nA | -0.01 / -0.01 | -0.01 / -0.01 | -0.01 / -0.02 | x+s | iref |
-| Iref against IBIAS/8 at VINT 1.1 / 2.0 V (own row) | within ±2 % | +0.03 / +0.03 | -0.05 / -0.06 | +0.08 / +0.08 | x+s | iref |
+| charge balance from the last rising edge of D before that overload to the close of the first window after it, against the mean applied input, -150 / +150 nA (own row, review V2) | ≤ 0.12 nA | 0.02 / 0.03 | 0.06 / 0.03 | 0.06 / 0.07 | x+s | overload |
+| I+ - I- at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±3 nA | -1.05 to +1.14 / -1.05 to +1.14 | -1.14 to +1.25 / -1.14 to +1.24 | -0.98 to +1.06 / -0.98 to +1.05 | x+s | iref |
+| Iref against IBIAS/8 at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -0.87 to +0.95 / -0.87 to +0.95 | -1.02 to +0.93 / -1.02 to +0.93 | -0.77 to +0.94 / -0.77 to +0.94 | x+s | iref |
 | OTA DC gain at VINT 1.1 / 2.0 V (own row) | ≥ 60 dB | 76.2 / 84.7 | 83.4 / 83.2 | 65.5 / 85.4 | x | ota |
 | loop phase margin at VINT 1.1 / 2.0 V (own row) | ≥ 60 deg | 89.7 / 90.0 | 81.5 / 82.0 | 104.9 / 105.1 | x+s | ota |
-| hysteresis Δ at VINT 1.1 / 2.0 V (own row) | 60 to 150 mV | 109.5 / 109.3 | 91.1 / 89.6 | 122.8 / 122.6 | x | cmp |
+| Δ at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.8 to 120.2 / 98.6 to 120.0 | 80.5 to 101.7 / 78.9 to 100.1 | 112.1 to 133.5 / 111.9 to 133.4 | x | cmp |
+| SUM - VINT at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.6 to +6.3 / -6.9 to +6.5 | -6.0 to +5.8 / -6.3 to +6.0 | -7.3 to +7.0 / -7.6 to +7.2 | x | ota |
 
-The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance now takes Cint and the capacitance at SUM from the same run (2.752 and 2.310 pF at ss_cold), which moved this balance from the 80.09 nA that the nominal 2.5 pF gave, and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.50, 2.98 and 2.07 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The whole conversion ran 2159 cycles at 36.5 cycles a minute, 59 minutes, beside the rest of the run, and the other loop runs went at 19 to 38 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 11 to 36 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
+The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance takes Cint and the capacitance at SUM from the same run (2.752 and 2.333 pF at ss_cold, measured on the whole core), and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.49, 2.98 and 2.06 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The whole conversion ran 2176 cycles at 53.2 cycles a minute, 41 minutes, beside the rest of the run, and the other loop runs went at 29 to 46 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 11 to 36 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
+
+The rows that use the reference sources moved from the earlier clean-clone runs, because the bias is now drawn with its units as separate devices, each with a draw of its own: the spread of Iref against IBIAS/8 narrowed from -1.20 to +1.20 % to -1.02 to +0.95 % over the corners, and that of I+ - I- moved from -1.06 to +1.24 nA to -1.14 to +1.25 nA. The model's rows moved with its steering delay and noiseless agreement (review V3). Every other row gave the same figure as in the clean-clone run of 95e46a2.
 
 Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 
@@ -95,6 +99,11 @@ Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 | iref_p | 1257 | source against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.52 to +0.54 | -0.58 to +0.60 | -0.48 to +0.49 |
 | switch_pair | 1181 | steered charge error per pulse, ≤ 2 fC | 0.21 | 0.43 | 0.12 |
 | comparator | 2390 | hysteresis Δ, 60 to 150 mV | 109.4 | 91.1 | 122.7 |
+| bias_shared | 9352 | reference leg against IBIAS/4, mean ± 3 sigma of 30 samples, within ±1 % | -0.58 to +0.60 | -0.72 to +0.56 | -0.48 to +0.61 |
+| bias | 6288 | feed against half the shared PMOS diode, mean ± 3 sigma of 30 samples, within ±1 % | -0.50 to +0.49 | -0.53 to +0.52 | -0.49 to +0.48 |
+| riso | 270 | R_ISO, 60 to 160 kΩ | 99.98 | 145.2 | 65.65 |
+
+The eight cells take 33,876 µm², 15,910 µm² of it in the two bias cells and riso.
 
 ## Use
 
@@ -108,7 +117,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 61 minutes in the clean-clone run of 95e46a2 on 8 cores, and 6.7 CPU-hours (23,644 s of user and 326 s of system time, 6.5 cores on average, from `/usr/bin/time -v`). The converter's configuration took 60 minutes of it, and the drawn cells' five configurations ran beside it in its first 8 minutes. The whole conversion sets that length: it starts with the converter's first runs and ran 2159 cycles at 36.5 cycles a minute, so the run ended within two minutes of it. The loop transients' own analysis time was 137 minutes for the nine conv runs, 95 minutes for the six overload runs, 59 minutes for the whole conversion, 20 minutes for conv_rstn and 3 minutes for power, as the runs print it (simulator_seconds), and the three agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. A machine with 2 cores must run the same 6.7 CPU-hours, which does not fit CI's 120 minutes.
+A whole `bash .ci/run` took 46 minutes (45:30) in the clean-clone run of ed91df3 on 8 cores, and 5.9 CPU-hours (21,000 s of user and 330 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 45 minutes of it, and the eight drawn cells' configurations ran beside it in its first 10 minutes. The whole conversion starts with the converter's first runs and ran 2176 cycles at 53.2 cycles a minute, and the 30-sample rows at both ends of the VINT range filled the cores beside it. The loop transients' own analysis time was 87 minutes for the nine conv runs, 94 minutes for the six overload runs, 40 minutes for the whole conversion, 18 minutes for conv_rstn and 2 minutes for power, as the runs print it (simulator_seconds), and the three agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The earlier clean-clone run of 95e46a2 took 61 minutes and 6.7 CPU-hours on the same kind of machine, with the loop runs at 19 to 38 cycles a minute, so the rate of a loop run follows the machine's load more than its netlist. A machine with 2 cores must run the same 5.9 CPU-hours, which does not fit CI's 120 minutes.
 
 The datasheet is doc/datasheet.md.
 

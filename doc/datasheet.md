@@ -111,37 +111,38 @@ The counter (rtl/window_counter.sv) has 59 flip-flops and routes to a 132 × 132
 
 ## Results
 
-Each figure says where it comes from: **x** is the extracted layout of the drawn blocks with the rest as schematic, **s** a schematic, **m** the loop model with its parameters measured by the block benches at the same corner, and **e** an estimate from `.noise`. Unless a row says otherwise, the figures are from the sign-off run of the converter's configuration (`signoff run signoff/ostium.toml`) in the clean-clone CI run described in README.md, at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). Mismatch figures are mean ± 3σ of 30 fixed-seed samples.
+Each figure says where it comes from: **x** is the extracted layout of the drawn cells, **s** the top level's schematic with estimated wire loads between the cells, **m** the loop model with its parameters measured by the block benches at the same corner, and **e** an estimate from `.noise`. Unless a row says otherwise, the figures are from the sign-off run of the converter's configuration (`signoff run signoff/ostium.toml`) in the clean-clone CI run described in README.md, at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). Mismatch figures are mean ± 3σ of 30 fixed-seed samples.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
 | conversion error, \|rebuilt − applied\| | 256-cycle window at −80, 0 and +80 nA, three corners | 0.00 | 0.11 | 0.77 | nA | x+s | conv |
 | conversion error, whole conversion | 2048 cycles at +50 nA, tt | | 0.01 | | nA | x+s | conv_full |
-| conversion offset | 30 samples at tt, mean ± 3σ | −0.48 | +0.04 | +0.56 | nA | m | spread |
-| conversion gain error | 30 samples at tt, mean ± 3σ | −1.20 | −0.07 | +1.06 | % | m | spread |
-| INL | ±100 nA, mean of 16 conversions at 101 inputs, with the charge per pulse, three corners | 0.0069 | 0.0082 | 0.0087 | nA | m | model |
+| conversion offset | 30 samples at tt, mean ± 3σ | −0.52 | +0.02 | +0.57 | nA | m | spread |
+| conversion gain error | 30 samples at tt, mean ± 3σ | −0.94 | −0.03 | +0.87 | % | m | spread |
+| INL | ±100 nA, mean of 16 conversions at 101 inputs, with the charge per pulse, three corners | 0.0067 | 0.0084 | 0.0096 | nA | m | model |
 | model against transistors | same state and window, −80, 0 and +80 nA, tt | 0.00 | 0.00 | 0.17 | nA | m, x+s | agreement |
-| changes of D, model against transistors | the same windows | 0.0 | 4.1 at 0 nA | 4.1 | % | m, x+s | agreement |
-| conversion offset on the transistor loop | charge balance, 10 samples at tt, mean ± 3σ | −0.46 | +0.07 | +0.60 | nA | x+s | make loopspread |
-| conversion gain error on the transistor loop | the same samples at 0 and +80 nA, mean ± 3σ | −1.08 | −0.03 | +1.02 | % | x+s | make loopspread |
+| changes of D, model against transistors | the same windows, model without input noise | 0.0 | 8.2 at 0 nA | 8.2 | % | m, x+s | agreement |
+| conversion offset on the transistor loop | charge balance, 10 samples at tt, mean ± 3σ | −0.36 | −0.04 | +0.28 | nA | x+s | make loopspread |
+| conversion gain error on the transistor loop | the same samples at 0 and +80 nA, mean ± 3σ | −1.24 | −0.00 | +1.24 | % | x+s | make loopspread |
 | conversion error at both ends of the VINT range | VINT 1.1 and 2.0 V, −80 and +80 nA, three corners | 0.02 | 0.11 | 0.15 | nA | x+s | make vint |
 | first window after an overload, against the current R_ISO delivered | 200 cycles at ±150 nA, back to ±50 nA, three corners | 0.04 | 0.16 | 0.39 | nA | x+s | overload |
 | the same window against the base current | sensor network's settling included | 10.8 | 25.6 | 35.9 | nA | x+s | overload |
 | largest move of WE from VINT in that overload | three corners | 9.4 | 13.0 | 17.0 | mV | x+s | overload |
+| charge balance over the whole overload, against the mean applied input | from the last rising edge of D before the step to the close of the first window after the return, three corners | 0.02 | 0.03 | 0.07 | nA | x+s | overload |
 | hysteresis Δ | three corners | 91.1 | 109.4 | 122.7 | mV | x | cmp |
-| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ | 80.4 | | 133.5 | mV | x | cmp |
+| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | 78.9 | | 133.5 | mV | x | cmp |
 | comparator decision delay | 20 mV overdrive, three corners | 371 | 384 | 387 | ns | x | cmp |
 | comparator kickback per decision | into the integrator output, tt | −1.49 | | +0.94 | fC | x | cmp |
 | OTA DC gain | three corners | 88.8 | 89.0 | 89.1 | dB | x | ota |
 | loop phase margin | sensor network and comparator load, three corners | 81.7 | 89.8 | 105.0 | deg | x+s | ota |
 | mid-band loop gain gm·R_ISO | three corners | 6.2 | 11.4 | 16.7 | dB | x+s | ota |
-| reference imbalance I+ − I− | 30 samples at each corner, mean ± 3σ | −1.06 | | +1.24 | nA | x+s | iref |
-| Iref against IBIAS/8 | 30 samples at each corner, mean ± 3σ | −1.20 | | +1.20 | % | x+s | iref |
-| steered charge error per pulse | pulses of 1 to 8 cycles, three corners | 0.09 | 0.18 | 0.41 | fC | x+s | pulse |
-| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ | −7.4 | | +7.1 | mV | x | ota |
+| reference imbalance I+ − I− | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.14 | | +1.25 | nA | x+s | iref |
+| Iref against IBIAS/8 | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.02 | | +0.95 | % | x+s | iref |
+| steered charge error per pulse | pulses of 1 to 8 cycles, three corners | 0.08 | 0.17 | 0.41 | fC | x+s | pulse |
+| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −7.6 | | +7.2 | mV | x | ota |
 | input current noise, estimate | 61 Hz bandwidth of a 2048-cycle conversion, tt | | 8.3 | | pA rms | e, x+s | noise |
 | analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | x+s | power |
-| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 369 | 713 at 0 nA | 713 | | m | make plots |
+| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 369 | 709 at 0 nA | 709 | | m | make plots |
 | the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1995 at 0 nA | 1995 | | m | make plots |
 | electrode move through a reset | RSTN low for 1 ms in mid-window at +80 nA, from its fall to the close of the next window, tt | | 0.06 | | mV | x+s, RTL | conv_rstn |
 | error of the first window after that reset | 256-cycle window, same run | | 0.11 | | nA | x+s, RTL | conv_rstn |
@@ -159,7 +160,7 @@ The window error of a single conversion stays within one integrator step over th
 
 ![transfer error and INL](figures/transfer.png)
 
-Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions, from the model bench that `make plots` runs at tt (INL 0.0082 nA, gain error −0.031 %, offset −0.012 nA, the same as the tt figures of CI's model run). The model holds the measured references, comparator, OTA, passives, noise and the net charge of each steered pulse. At −0.11 to −0.41 fC a pulse the charge bows the transfer by 3 to 9 pA and moves the offset by −2 to −15 pA over the corners (doc/review_runs.md), far below the 0.03 nA that review R10's hand figure gave for 0.41 fC.
+Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions, from the model bench that `make plots` runs at tt (INL 0.0084 nA, gain error −0.031 %, offset −0.011 nA, the same as the tt figures of CI's model run). The model holds the measured references, comparator, OTA, passives, noise and the net charge of each steered pulse. At −0.11 to −0.41 fC a pulse the charge bows the transfer by 3 to 9 pA and moves the offset by −2 to −15 pA over the corners (doc/review_runs.md), far below the 0.03 nA that review R10's hand figure gave for 0.41 fC.
 
 ![D, OUT and SUM over twelve cycles](figures/loop.png)
 
