@@ -145,7 +145,7 @@ The toggle counts of the compared 256-cycle window are below, as transistor coun
 
 The rebuilt currents of the last row differ from the transistors' by 0.000, 0.000 and 0.169 nA, and the model's first 100, 140 and 153 decisions from the opening match the transistors'.
 
-The model side of those runs drew seeded input noise, 0.375 nA rms a cycle, which the transistor transient does not have. The agreement bench now runs its model side without noise. Without noise the count at 0 nA left the 10 % bound, and the cause was a delay that the model lacked. The model switched the steered current at the CLK edge, while the flip-flop, the level shifter, the drivers and the cascodes' source nodes take about 11 ns at tt to move it, so each switching cycle's step of OUT came out 1.3 to 1.4 mV too large. The passives bench now measures that steering delay as the charge-equivalent delay of the current after Q changes, with the kit flip-flop, the bias, iref_n, iref_p and switch_pair and the core's wire loads, and the model switches its current that long after the comparator's delay. `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3`, with every analog cell drawn, then gave 45 / 45 (0), 97 / 105 (8.2) and 47 / 47 (0) changes, rebuilt currents within 0.000, 0.000 and 0.169 nA of the transistors', and 134 matching decisions from the opening at 0 nA. The count at 0 nA stays fragile: a change of 1 % in Delta or Cint, or of 20 µV in the OTA's offset, moves it by 4 to 14 changes, since the loop sits between its two patterns there.
+The model side of those runs drew seeded input noise, 0.375 nA rms a cycle, which the transistor transient does not have. The agreement bench now runs its model side without noise. Without noise the count at 0 nA left the 10 % bound, and the cause was a delay that the model lacked. The model switched the steered current at the CLK edge, while the flip-flop, the level shifter, the drivers and the cascodes' source nodes take about 11 ns at tt to move it, so each switching cycle's step of OUT came out 1.3 to 1.4 mV too large. The passives bench now measures that steering delay as the charge-equivalent delay of the current after Q changes, with the kit flip-flop, the bias, iref_n, iref_p and switch_pair and the core's wire loads, and the model switches its current that long after the comparator's delay. `signoff sim signoff/ostium.toml agreement --corner tt --at iin=-80n,0,80n -j 3`, with every analog cell drawn, then gave the same figures as CI's run of ed91df3: 45 / 45 (0), 97 / 105 (8.2) and 47 / 47 (0) changes, rebuilt currents within 0.000, 0.000 and 0.169 nA of the transistors', and 134 matching decisions from the opening at 0 nA. The count at 0 nA stays fragile: a change of 1 % in Delta or Cint, or of 20 µV in the OTA's offset, moves it by 4 to 14 changes, since the loop sits between its two patterns there.
 
 At 0 nA one cycle's ramp (159 mV) is below 2 Delta (219 mV), so both the six-cycle pattern 111000 and the four-cycle pattern 1100 are stable, and a slow drift of OUT at the decision instants decides which one runs. The drift comes from the electrode settling towards SUM's mean through R_ISO (time constant 0.5 ms). Without ota_even, SUM's mean in the model sat 15 µV above the transistors', the drift was 2.0 mV a period against 0.87, and the model left 111000 after 5 periods. With ota_even the drifts agree to about 0.1 mV a period. The transistor record then shows D falling once OUT passes 113.7 mV at the instant 384 ns before the clock edge, 4.2 mV beyond the static trip point. This is the comparator's longer delay on a ramp, and with the ramp delay the model's first 1100 comes at cycle 137 of the window, against cycle 149 in the transistors. Both then mix the two patterns.
 
@@ -168,7 +168,7 @@ The loop benches now start each run from its own instance (ostium/transient.py, 
 
 Every difference lies within the combined sampling error of the two columns (the largest, the gain's mean, is 0.096 % against 0.16 %), so the model's blocks are not wrong in a way that 10 samples can show, and the model was not changed. These runs were made with the bias and R_ISO as schematics. The 20 sample runs rebuilt -0.49 to +0.49 nA at 0 nA and 79.37 to 80.32 nA at +80 nA in their 256-cycle windows, at 24 to 48 cycles a minute, with no stray change of D. The equilibrium of SUM that each run starts from lay at 1.4972 to 1.5014 V. The conversion_offset and conversion_gain rows of CI stay on the spread bench's 30 samples, since 20 loop runs take about 4 hours of one thread.
 
-ostium/loopspread.py now also checks each run's start. The charge balance adds the electrode's charge back, so it cannot see a start away from the instance's own equilibrium, but the rebuilt current of the window does. The script fails a run whose rebuilt current lies more than one integrator step, (Iref + |Iin|)/N, from its balance. `make loopspread` ran again with every analog cell drawn (`signoff sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n -j 4`, then the script and the spread bench as above). Every run passed the check, the largest difference being 0.355 nA against a step of 0.486 nA (sample 2 at 0 nA), at 60 cycles a minute on average.
+ostium/loopspread.py now also checks each run's start. The charge balance adds the electrode's charge back, so it cannot see a start away from the instance's own equilibrium, but the rebuilt current of the window does. The script fails a run whose rebuilt current lies more than one integrator step, (Iref + |Iin|)/N, from its balance. `make loopspread` ran again with every analog cell drawn (`signoff sim benches/loopspread.toml conv --corner tt --samples 10 --at iin=0,80n -j 4`, then the script and the spread bench as above), at 3b59b6d, whose top level still held 50 fF of estimated wire load on the gate lines between the two bias cells. Every run passed the check, the largest difference being 0.355 nA against a step of 0.486 nA (sample 2 at 0 nA), at 60 cycles a minute on average.
 
 | figure, 10 samples at tt, every cell drawn | transistor loop | model (spread bench) |
 |---|---|---|
