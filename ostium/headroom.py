@@ -34,7 +34,6 @@ NODES = {
 }
 
 RUN = re.compile(r"^(\w+?)_vint_([0-9.eE+-]+)$")
-MISSING_NODE = re.compile(r"(IC|NODESET) on non-existent node", re.I)
 TRANSIENT_OP = re.compile(r"Transient op started", re.I)
 
 
@@ -49,7 +48,7 @@ def read_log(path):
 
     # A starting guess on a node that the netlist lacks is dropped with a warning only, and the
     # operating point can then land in another state.
-    if MISSING_NODE.search(text):
+    if model.MISSING_NODE.search(text):
         raise HeadroomError(f"{path}: a .nodeset names a node that the netlist lacks")
 
     # Where every gmin and source step fails, ngspice takes a transient op instead, which can

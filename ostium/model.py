@@ -416,16 +416,21 @@ class Overload:
     conversions: tuple = ()  # (wait in R_ISO·C_sensor, 2048-cycle conversion opening after it)
 
 
-def cycle_currents(points, cycles, start):
-    """The mean of the piecewise linear input through the (time, current) points over each of
-    `cycles` model cycles, the first of which begins at `start`."""
+def interval_means(points, edges):
+    """The mean of the piecewise linear input through the (time, current) points between each pair
+    of consecutive `edges` (s)."""
     times = numpy.array([time for time, _ in points], dtype=float)
     values = numpy.array([value for _, value in points], dtype=float)
-    edges = start + numpy.arange(cycles + 1) * CLOCK_PERIOD
+    edges = numpy.asarray(edges, dtype=float)
     grid = numpy.union1d(times, edges)
     level = numpy.interp(grid, times, values)
     charge = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(grid) * (level[1:] + level[:-1]) / 2)])
-    return numpy.diff(numpy.interp(edges, grid, charge)) / CLOCK_PERIOD
+    return numpy.diff(numpy.interp(edges, grid, charge)) / numpy.diff(edges)
+
+
+def cycle_currents(points, cycles, start):
+    """The mean input over each of `cycles` model cycles, the first of which begins at `start`."""
+    return interval_means(points, start + numpy.arange(cycles + 1) * CLOCK_PERIOD)
 
 
 def drift_rate(record, cycles):

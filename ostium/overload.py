@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from ostium import reconstruct, transient
+from ostium import model, reconstruct, transient
 
 PERIOD = transient.CLOCK_PERIOD
 LEAD_IN = 64
@@ -101,11 +101,7 @@ def changes(bits, first, last):
 
 def mean_input(points, first, last):
     """Mean of the piecewise linear input over `first` to `last` seconds."""
-    times = numpy.array([time for time, _ in points], dtype=float)
-    values = numpy.array([value for _, value in points], dtype=float)
-    inside = times[(times > first) & (times < last)]
-    grid = numpy.concatenate([[first], inside, [last]])
-    return float(numpy.trapezoid(numpy.interp(grid, times, values), grid) / (last - first))
+    return float(model.interval_means(points, [first, last])[0])
 
 
 def span_window(bits, end):

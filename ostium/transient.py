@@ -22,7 +22,7 @@ BENCHES = {"conv": (400, 256), "conv_full": (2300, 2048), "power": (80, None)}
 POWER_WINDOW = (16, 80)
 DECISION_DELAY = 100e-9
 CSENSOR = 5e-9
-VINT = "1.5"
+VINT = f"{model.VINT:g}"
 
 # The passives bench and the loop draw the capacitor's area mismatch apart in a mismatch sample.
 # 3 sigma of the difference of two draws of Cint's plate, 1 % over the root of 1662 um2 each.
@@ -51,7 +51,7 @@ ATTEMPTS = [
 RESTARTS = 400
 FAILURE = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal", re.M)
 STOPPED = re.compile(r"Timestep too small")
-MISSING_NODE = re.compile(r"(IC|NODESET) on non-existent node", re.I)
+MISSING_NODE = model.MISSING_NODE
 WORK = {"time_points": re.compile(r"^Transient timepoints = (\d+)", re.M),
         "simulator_seconds": re.compile(r"^Transient analysis time = ([0-9.]+)", re.M)}
 
