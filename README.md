@@ -49,7 +49,7 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit ed91df3, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration every analog cell (bias_shared, bias, riso, the integrator, iref_n, iref_p, switch_pair and the comparator) is simulated from its extracted layout, and the top level from its schematic, with estimated wire loads on the nets between the cells and the kit's flip-flop and inverter from their SPICE (marked x+s). A row on a drawn cell alone is marked x, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` in a clean clone of commit cc4c6d2, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration every analog cell (bias_shared, bias, riso, the integrator, iref_n, iref_p, switch_pair and the comparator) is simulated from its extracted layout, and the top level from its schematic, with estimated wire loads on the nets between the cells and the kit's flip-flop and inverter from their SPICE (marked x+s). A row on a drawn cell alone is marked x, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
@@ -86,9 +86,9 @@ The figures below come from `bash .ci/run` in a clean clone of commit ed91df3, r
 | Δ at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.8 to 120.2 / 98.6 to 120.0 | 80.5 to 101.7 / 78.9 to 100.1 | 112.1 to 133.5 / 111.9 to 133.4 | x | cmp |
 | SUM - VINT at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.6 to +6.3 / -6.9 to +6.5 | -6.0 to +5.8 / -6.3 to +6.0 | -7.3 to +7.0 / -7.6 to +7.2 | x | ota |
 
-The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance takes Cint and the capacitance at SUM from the same run (2.752 and 2.333 pF at ss_cold, measured on the whole core), and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.49, 2.98 and 2.06 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The whole conversion ran 2176 cycles at 53.2 cycles a minute, 41 minutes, beside the rest of the run, and the other loop runs went at 29 to 46 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 11 to 36 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
+The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance takes Cint and the capacitance at SUM from the same run (2.752 and 2.333 pF at ss_cold, measured on the whole core), and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.49, 2.98 and 2.06 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The whole conversion ran 2176 cycles at 58.7 cycles a minute, 37 minutes, beside the rest of the run, and the other loop runs went at 32 to 48 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 11 to 36 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
 
-The rows that use the reference sources moved from the earlier clean-clone runs, because the bias is now drawn with its units as separate devices, each with a draw of its own: the spread of Iref against IBIAS/8 narrowed from -1.20 to +1.20 % to -1.02 to +0.95 % over the corners, and that of I+ - I- moved from -1.06 to +1.24 nA to -1.14 to +1.25 nA. The model's rows moved with its steering delay and noiseless agreement (review V3). Every other row gave the same figure as in the clean-clone run of 95e46a2.
+The rows that use the reference sources moved from the earlier clean-clone runs, because the bias is now drawn with its units as separate devices, each with a draw of its own: the spread of Iref against IBIAS/8 narrowed from -1.20 to +1.20 % to -1.02 to +0.95 % over the corners, and that of I+ - I- moved from -1.06 to +1.24 nA to -1.14 to +1.25 nA. The model's rows moved with its steering delay and noiseless agreement (review V3). Every other row gave the same figure as in the clean-clone run of 95e46a2, and the clean-clone run of ed91df3, before the code was tidied in cc4c6d2, gave every figure of this table.
 
 Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 
@@ -117,7 +117,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 46 minutes (45:30) in the clean-clone run of ed91df3 on 8 cores, and 5.9 CPU-hours (21,000 s of user and 330 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 45 minutes of it, and the eight drawn cells' configurations ran beside it in its first 10 minutes. The whole conversion starts with the converter's first runs and ran 2176 cycles at 53.2 cycles a minute, and the 30-sample rows at both ends of the VINT range filled the cores beside it. The loop transients' own analysis time was 87 minutes for the nine conv runs, 94 minutes for the six overload runs, 40 minutes for the whole conversion, 18 minutes for conv_rstn and 2 minutes for power, as the runs print it (simulator_seconds), and the three agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The earlier clean-clone run of 95e46a2 took 61 minutes and 6.7 CPU-hours on the same kind of machine, with the loop runs at 19 to 38 cycles a minute, so the rate of a loop run follows the machine's load more than its netlist. A machine with 2 cores must run the same 5.9 CPU-hours, which does not fit CI's 120 minutes.
+A whole `bash .ci/run` took 41 minutes (41:23) in the clean-clone run of cc4c6d2 on 8 cores, and 5.4 CPU-hours (19,012 s of user and 301 s of system time, 7.8 cores on average, from `/usr/bin/time -v`); the run of ed91df3 took 45:30 and 5.9 CPU-hours. The converter's configuration took 40 minutes of it, and the eight drawn cells' configurations ran beside it in its first 10 minutes. The whole conversion starts with the converter's first runs and ran 2176 cycles at 58.7 cycles a minute, and the 30-sample rows at both ends of the VINT range filled the cores beside it. The loop transients' own analysis time was 81 minutes for the nine conv runs, 84 minutes for the six overload runs, 36 minutes for the whole conversion, 17 minutes for conv_rstn and 2 minutes for power, as the runs print it (simulator_seconds), and the three agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The earlier clean-clone run of 95e46a2 took 61 minutes and 6.7 CPU-hours on the same kind of machine, with the loop runs at 19 to 38 cycles a minute, so the rate of a loop run follows the machine's load more than its netlist. A machine with 2 cores must run the same 5.4 CPU-hours, which does not fit CI's 120 minutes.
 
 The datasheet is doc/datasheet.md.
 
