@@ -24,21 +24,27 @@ layout: $(CELLS:%=build/layout/%.gds)
 # The kit's PCell library writes its preprocessed modules under the temporary folder by fixed names
 # and deletes them after loading, so two drawings at once can lose each other's files. Each run
 # gets a folder of its own.
+# The macro places the drawn cells from their own GDS.
+build/layout/channel.gds: $(filter-out build/layout/channel.gds build/layout/bias_shared.gds,$(CELLS:%=build/layout/%.gds))
+
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 		$(KLAYOUT) -zz -rd out=$@ -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # EXTRACTION WITH MERGED FINGERS
-# Magic writes every finger as a device of its own: the integrator's 14 devices became 121, which
-# nearly doubled the loop's devices. The converter's benches simulate the extraction with parallel
-# fingers merged back into the schematic's devices, and every wiring capacitance kept.
-MERGED := integrator
+# Magic writes every finger as a device of its own: the macro's 269 fingers are 140 devices of the
+# schematic. The converter's benches simulate the extraction with parallel fingers merged back into
+# the schematic's devices, and every wiring capacitance kept. Parallel units that the schematic
+# writes as separate instances, so that each takes a mismatch draw of its own, stay apart.
+MERGED := channel
+KIT_CDL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
 extract: layout
 	@for cell in $(MERGED); do \
-		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
-		$(PYTHON) -m ostium.merge build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
+		$(PYTHON) -m ostium.merge build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
+			--schematic $(wildcard blocks/*.spice) $(KIT_CDL) || exit 1; \
 	done
 
 # CELL PICTURES

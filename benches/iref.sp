@@ -1,44 +1,50 @@
 ostium iref bench: I+ and I- into SUM held at VINT, imbalance and gain
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 .param vint=1.5
 .param dlevel=0
+* The VINT port sits this far above SUM, so the open-loop OTA rests at one rail in both states.
+.param vint_lift=0.1
 
 .include ../blocks/bias_shared.spice
+.include ../blocks/channel.spice
 .include ../blocks/bias.spice
+.include ../blocks/riso.spice
+.include ../blocks/integrator.spice
 .include ../blocks/iref_n.spice
 .include ../blocks/iref_p.spice
 .include ../blocks/switch_pair.spice
+.include ../blocks/comparator.spice
+.include sg13g2_stdcell.spice
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdda ibias 1u
+vint vint 0 {vint+vint_lift}
 
-* LOADS AT IOTA AND ICMP
-* PMOS diodes like the integrator's and comparator's bias inputs
-xiotaload iota iota vdda vdda sg13_hv_pmos w=10u l=4u ng=10
-xicmpload icmp icmp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
+* DECISION
+* The ideal source on D overrides the flip-flop's output, whose slave latch lands where the operating
+* point puts it. OUT and FB sit 0.25 V on the side of VINT where the comparator agrees with D.
+vdecision d 0 {dlevel*vddd}
+vout out 0 {vint+vint_lift+0.25-0.5*dlevel}
+vclk clk 0 0
 
-* DECISION AND SUMMING NODE
-* SUM is held at the electrode potential VINT, where the integrator holds it in the loop.
-vdecision decision 0 {dlevel*vddd}
-rdecision decision d 1k
-* STARTING GUESSES
-* Newton needs them on the nanoampere gate lines, and the level shifter latch follows D through alterparam and reset.
-.nodeset v(ibias)=1.85 v(gb)=0.85 v(gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
-.nodeset v(xswitch.shifta)={vdd*(1-dlevel)} v(xswitch.shiftb)={vdd*dlevel} v(xswitch.dhigh)={vdd*dlevel} v(xswitch.dlow)={vdd*(1-dlevel)}
+* SUMMING NODE
+* SUM is held at the electrode potential through its inner net, where the integrator holds it in the
+* loop. WE is left open, so R_ISO carries no current and every reference current flows in vsum.
 vsum sumforce 0 {vint}
-rsum sumforce sum 1k
+rsum sumforce xdut.sum 1k
 
 * DEVICE UNDER TEST
 xbias_shared vdda 0 ibias gb gpb vcp bias_shared
-xbias vdda 0 ibias gb gpb vcp iota icmp feed bias
-xirefn 0 ibias feed sink second iref_n
-xirefp vdda second source iref_p
-xswitch vdda vddd 0 d sum sink source ibias vcp switch_pair
+xdut vdda vddd 0 gb gpb vcp ibias vint we clk d out out channel
+
+* STARTING GUESSES
+* Newton needs them on the nanoampere gate lines, and the level shifter latch follows D through alterparam and reset.
+.nodeset v(ibias)=1.85 v(gb)=0.85 v(gpb)={vdd-0.95} v(vcp)={vdd-2} v(xdut.ifeed)=1.3 v(xdut.gp)={vdd-1.3}
+.nodeset v(xdut.xswitch_pair_shifta)={vdd*(1-dlevel)} v(xdut.xswitch_pair_shiftb)={vdd*dlevel}
+.nodeset v(xdut.xswitch_pair_dhigh)={vdd*dlevel} v(xdut.xswitch_pair_dlow)={vdd*(1-dlevel)}
 
 .option method=gear reltol=1e-4 gmin=1e-15
 

@@ -26,5 +26,5 @@ xload dcount d vddd 0 sg13g2_inv_1
 
 * STARTING GUESSES
 * The nanoampere gate lines need them for Newton to converge.
-.nodeset v(ibias)=1.85 v(xdut.xcore.gb)=0.85 v(xdut.xcore.gpb)={vdd-0.95}
-.nodeset v(xdut.xcore.vcp)={vdd-2} v(xdut.xcore.ifeed)=1.3 v(xdut.xcore.gp)={vdd-1.3}
+.nodeset v(ibias)=1.85 v(xdut.gb)=0.85 v(xdut.gpb)={vdd-0.95}
+.nodeset v(xdut.vcp)={vdd-2} v(xdut.xchannel.ifeed)=1.3 v(xdut.xchannel.gp)={vdd-1.3}

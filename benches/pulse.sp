@@ -1,58 +1,83 @@
 ostium pulse bench: net charge per steered pulse into SUM held at VINT
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 .param vint=1.5
 .param dstart=0
-.param background={dstart*vddd} pulse={(1-dstart)*vddd}
+* The VINT port sits vint_lift above SUM, so the open-loop OTA rests at one rail and its input
+* charge does not follow D. OUT steps swing either side of the VINT port, well beyond the hysteresis.
+.param vint_lift=0.1 swing=0.3
+.param background={vint+vint_lift+swing*(1-2*dstart)} pulse={vint+vint_lift-swing*(1-2*dstart)}
 
 .include ../blocks/bias_shared.spice
+.include ../blocks/channel.spice
 .include ../blocks/bias.spice
+.include ../blocks/riso.spice
+.include ../blocks/integrator.spice
 .include ../blocks/iref_n.spice
 .include ../blocks/iref_p.spice
 .include ../blocks/switch_pair.spice
+.include ../blocks/comparator.spice
+.include sg13g2_stdcell.spice
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdda ibias 1u
+vint vint 0 {vint+vint_lift}
 
-* LOADS AT IOTA AND ICMP
-xiotaload iota iota vdda vdda sg13_hv_pmos w=10u l=4u ng=10
-xicmpload icmp icmp vdda vdda sg13_hv_pmos w=5u l=4u ng=5
+* CLOCK
+* The loop bench's edges and source resistance, rising every 4 us from 4 us.
+vclk clk_source 0 pulse(0 {vddd} 4u 5n 5n 1.995u 4u)
+rclk clk_source clk 200
 
 * DECISION PULSES OF 1, 2, 5 AND 8 CYCLES
-* A warm-up pulse comes first, and every measured pulse follows 16 us of rest, as in the loop.
-vdecision decision 0 pwl(0 {background} 8u {background} 8.002u {pulse} 12u {pulse} 12.002u {background}
-+ 28u {background} 28.002u {pulse} 32u {pulse} 32.002u {background}
-+ 48u {background} 48.002u {pulse} 56u {pulse} 56.002u {background}
-+ 72u {background} 72.002u {pulse} 92u {pulse} 92.002u {background}
-+ 108u {background} 108.002u {pulse} 140u {pulse} 140.002u {background})
-rdecision decision d 1k
-xcdecision d 0 cparasitic c=5f
+* OUT crosses VINT at the falling CLK edge before each change of D, so the flip-flop takes the
+* comparator's settled decision. D is high while OUT is below VINT. A warm-up pulse comes first, and
+* every measured pulse follows 16 us of rest, as in the loop. FB stays on VINT, so Cint carries no
+* charge from OUT's steps into SUM.
+vout out 0 pwl(0 {background} 6u {background} 6.1u {pulse} 10u {pulse} 10.1u {background}
++ 26u {background} 26.1u {pulse} 30u {pulse} 30.1u {background}
++ 46u {background} 46.1u {pulse} 54u {pulse} 54.1u {background}
++ 70u {background} 70.1u {pulse} 90u {pulse} 90.1u {background}
++ 106u {background} 106.1u {pulse} 138u {pulse} 138.1u {background})
+
+* D AT DC
+* The DC references take D from an ideal source through rdforce, which overrides the flip-flop's
+* output. The transients open it, and the first rising CLK edge loads D from the comparator.
+.param dforce_ohm=1
+vdforce dforce 0 {dstart*vddd}
+rdforce dforce d {dforce_ohm}
+
+* COUNTER INPUT LOAD
+xload dcount d vddd 0 sg13g2_inv_1
 
 * SUMMING NODE
-* Held at the electrode potential VINT, where the integrator holds it in the loop.
+* Held at the electrode potential VINT through its inner net, where the integrator holds it in the
+* loop. WE is left open, so every steered current flows in vsum.
 vsum sumforce 0 {vint}
-rsum sumforce sum 1k
+rsum sumforce xdut.sum 1k
 
 * DEVICE UNDER TEST
 xbias_shared vdda 0 ibias gb gpb vcp bias_shared
-xbias vdda 0 ibias gb gpb vcp iota icmp feed bias
-xirefn 0 ibias feed sink second iref_n
-xirefp vdda second source iref_p
-xswitch vdda vddd 0 d sum sink source ibias vcp switch_pair
+xdut vdda vddd 0 gb gpb vcp ibias vint we clk d out vint channel
 
 * STARTING GUESSES
-.nodeset v(ibias)=1.85 v(gb)=0.85 v(gpb)={vdd-0.95} v(vcp)={vdd-2} v(feed)=1.3 v(second)={vdd-1.3}
-.nodeset v(xswitch.shifta)={vdd*(1-dstart)} v(xswitch.shiftb)={vdd*dstart} v(xswitch.dhigh)={vdd*dstart} v(xswitch.dlow)={vdd*(1-dstart)}
+.nodeset v(ibias)=1.85 v(gb)=0.85 v(gpb)={vdd-0.95} v(vcp)={vdd-2} v(xdut.ifeed)=1.3 v(xdut.gp)={vdd-1.3}
+.nodeset v(xdut.xswitch_pair_shifta)={vdd*(1-dstart)} v(xdut.xswitch_pair_shiftb)={vdd*dstart}
+.nodeset v(xdut.xswitch_pair_dhigh)={vdd*dstart} v(xdut.xswitch_pair_dlow)={vdd*(1-dstart)}
+* LATCH STATES
+* The flip-flop's slave starts in the state of dstart, which CLK, low until 4 us, holds.
+.ic v(xdut.xff_net5)={dstart*vddd} v(xdut.xff_net1)={(1-dstart)*vddd} v(xdut.xff_net2)={(1-dstart)*vddd}
 
-.option method=gear reltol=1e-4
+* STEP CONTROL
+* The comparator's latch regenerates within a few ns when OUT crosses VINT, and with the default
+* charge tolerance Newton fails there ("timestep too small"). A 0.1 fC charge tolerance and trtol 1
+* keep the steps short, as in the cmp bench.
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 
 .control
 set num_threads=1
-save vsum#branch vdda#branch d vddd xswitch.dhigh
+save vsum#branch vdda#branch d vddd xdut.xswitch_pair_dhigh
 
 * SOURCE AND SINK AT DC
 op
@@ -70,12 +95,15 @@ set supplyhigh = "$&value"
 
 * SINK PULSES ON A LOW DECISION
 alterparam dstart=0
+alterparam dforce_ohm=1e12
 reset
 tran 10n 156u
-meas tran charge1 integ vsum#branch from=27u to=47u
-meas tran charge2 integ vsum#branch from=47u to=71u
-meas tran charge5 integ vsum#branch from=71u to=107u
-meas tran charge8 integ vsum#branch from=107u to=155u
+* Each window starts 3 us ahead of its pulse and holds both of its OUT steps and whole CLK cycles,
+* so their coupling into SUM cancels.
+meas tran charge1 integ vsum#branch from=25u to=45u
+meas tran charge2 integ vsum#branch from=45u to=69u
+meas tran charge5 integ vsum#branch from=69u to=105u
+meas tran charge8 integ vsum#branch from=105u to=153u
 let iplus = $iplus*1e-9
 let iminus = $iminus*1e-9
 let sink1 = 1e15*(charge1 - iplus*16u + iminus*4u)
@@ -89,12 +117,12 @@ set sink8 = "$&sink8"
 
 * LEVEL SHIFTER DELAY AND SWITCHING CHARGE
 let halfd = v(vddd)[0]/2
-meas tran supplycharge integ vdda#branch from=27u to=155u
+meas tran supplycharge integ vdda#branch from=25u to=153u
 meas tran drise when v(d)=$&halfd rise=1
 meas tran dfall when v(d)=$&halfd fall=1
-let halfa = vecmax(v(xswitch.dhigh))/2
-meas tran hrise when v(xswitch.dhigh)=$&halfa rise=1
-meas tran hfall when v(xswitch.dhigh)=$&halfa fall=1
+let halfa = vecmax(v(xdut.xswitch_pair_dhigh))/2
+meas tran hrise when v(xdut.xswitch_pair_dhigh)=$&halfa rise=1
+meas tran hfall when v(xdut.xswitch_pair_dhigh)=$&halfa fall=1
 let value = 1e9*(hrise - drise)
 set delayrise = "$&value"
 let value = 1e9*(hfall - dfall)
@@ -106,10 +134,10 @@ set switching = "$&value"
 alterparam dstart=1
 reset
 tran 10n 156u
-meas tran charge1 integ vsum#branch from=27u to=47u
-meas tran charge2 integ vsum#branch from=47u to=71u
-meas tran charge5 integ vsum#branch from=71u to=107u
-meas tran charge8 integ vsum#branch from=107u to=155u
+meas tran charge1 integ vsum#branch from=25u to=45u
+meas tran charge2 integ vsum#branch from=45u to=69u
+meas tran charge5 integ vsum#branch from=69u to=105u
+meas tran charge8 integ vsum#branch from=105u to=153u
 let iplus = $iplus*1e-9
 let iminus = $iminus*1e-9
 let charge_err_fc_source_1 = 1e15*(charge1 + iminus*16u - iplus*4u)

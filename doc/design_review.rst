@@ -180,3 +180,44 @@ The runs named here are recorded in doc/review_runs.md.
      - a wrong start would pass
      - ostium/loopspread.py reads each run's rebuilt current too and fails where it lies more than one integrator step, (Iref + abs(Iin))/N, from the balance.
      - tests/test_loopspread.py (within one step passes, beyond it in either direction fails, the bound grows with the input, a log without the rebuilt current fails); make loopspread
+
+Review of the macro and the array
+---------------------------------
+
+The plan for the channel macro and the four-channel array was reviewed before either was built.
+Five faults were shown; the macro answers A3 and A5, and A1, A2 and A4 belong to the array, which is not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - A crosstalk bench with the victim at 0 nA cannot see a gain shift: a neighbour at -100 nA toggles as often as one at +100 nA, and the victim reads Iin·δ = 0.
+     - blocks the crosstalk row
+     - Victim at +100 nA, neighbour at 0 nA against +150 nA; victim at 0 nA at tt for the imbalance path.
+     - not built: part of the array (signoff/pending)
+   * - A2
+     - A charge balance with the nominal 2.5 pF carries up to 0.09 nA at ss_cold and ff_hot, as much as the crosstalk limit.
+     - blurs every balance figure
+     - The balance takes Cint and the capacitance at SUM of the corner, from the same run, and prints its remaining bound.
+     - tests/test_transient.py and every conv run's balance_bound_na (S3); the crosstalk runs' bound is part of the array (signoff/pending)
+   * - A3
+     - The flat extraction of the macro loses the hierarchical names that the loop's .ic and .nodeset lines use, ngspice then ignores them with a warning, and the ota bench breaks the loop on a net inside the macro.
+     - blocks every loop row
+     - The benches use the flat names of the extraction, which are the schematic's with a cell's inner nets named x1_n. FB is a pin of the macro, joined to OUT one level up. A loop run fails on ngspice's warning of an .ic or .nodeset on a missing node, and a conv run fails when D is low before the first rising CLK edge, where the latches' initial state sets it high.
+     - tests/test_transient.py (the warning pattern against ngspice's own output, a piece and an equilibrium run with an ignored .ic fail, the start level of D); every loop run prints d_start_v; bench ota on the macro at every corner
+   * - A4
+     - Two chained arrays shift on the same falling edge, and with 0.1 ns of clock skew the receiving array takes the bit just launched.
+     - breaks chained read-out
+     - A lock-up latch on SDO, transparent while CLK is high, and SDI constrained against that edge.
+     - not built: part of the array (signoff/pending)
+   * - A5
+     - The macro's budget counted the bias as gate area; drawn at the mirror arrays' pitch the bias alone takes about 13,500 um2.
+     - costs margin
+     - The bias was drawn first and the floorplan set from it; the integrator's bias legs were not shrunk.
+     - channel.area_um2 in signoff/channel.toml (32,386 um2, with bias_shared 41,738 um2 against 50,000 um2)

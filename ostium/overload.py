@@ -40,7 +40,7 @@ def return_cycle(overload=OVERLOAD):
 SATURATION = 0.6
 
 DECISION, OUTPUT, ELECTRODE, POTENTIAL, SUMMING = (
-    transient.TRACES.index(name) for name in ("v(d)", "v(xdut.out)", "v(we)", "v(vint)", "v(xdut.sum)"))
+    transient.TRACES.index(name) for name in ("v(d)", "v(xdut.out)", "v(we)", "v(vint)", "v(xdut.xchannel.sum)"))
 RECORD_HEADER = "time " + " ".join(transient.TRACES)
 
 

@@ -27,7 +27,7 @@ VINT = f"{model.VINT:g}"
 # The passives bench and the loop draw the capacitor's area mismatch apart in a mismatch sample.
 # 3 sigma of the difference of two draws of Cint's plate, 1 % over the root of 1662 um2 each.
 CAPACITANCE_UNCERTAINTY = 3 * math.sqrt(2) * 0.01 / math.sqrt(1662)
-TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)")
+TRACES = ("v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.xchannel.sum)")
 
 # ngspice 45 evaluates OSDI devices at the last Newton iterate even after it rejects a time step,
 # so one diverged iteration at a latch edge leaves NaN in every retry and the run stops with
@@ -143,14 +143,14 @@ def equilibrium_deck(parameters, steps=None):
         input_source(parameters, 0.0, steps),
         f'.include "{ROOT / "benches/loop_latches.spice"}"',
         "vfeedback xdut.out feedback 0",
-        "rfeedback feedback xdut.sum 1k",
-        "icancel 0 xdut.sum dc {cancel}",
+        "rfeedback feedback xdut.xchannel.sum 1k",
+        "icancel 0 xdut.xchannel.sum dc {cancel}",
         ".control", "set num_threads=1",
         "tran 1n 2n",
         "let first = i(vfeedback)[0]",
         "alterparam cancel=$&first", "reset",
         "tran 1n 2n",
-        "let sum_start = v(xdut.sum)[0]",
+        "let sum_start = v(xdut.xchannel.sum)[0]",
         "let feedback_na = 1e9*i(vfeedback)[0]",
         'echo "sum_start = $&sum_start"', 'echo "feedback_na = $&feedback_na"', ".endc", ".end"]) + "\n"
 
@@ -292,6 +292,15 @@ def simulate(folder, cycles, parameters, vddd, finished=None, piece_cycles=PIECE
     return joined[0][order], joined[1][order], restarts, reruns, work
 
 
+def start_level(times, d):
+    """D's lowest level from the start to the first rising CLK edge. The latches' initial
+    conditions set it high, so a low level there shows that one of them did not take."""
+    before = times <= CLOCK_RISE
+    if not before.any():
+        raise SimulationError("the run has no point before the first rising CLK edge")
+    return float(numpy.min(d[before]))
+
+
 def decision_changes(times, d, vddd):
     """Times at which D crosses half the logic supply, interpolated between points."""
     above = d > vddd / 2
@@ -386,7 +395,7 @@ def balance_samples(times, traces):
     """vint, out, we and sum once a cycle, as balance_current takes them."""
     done = cycles_done(times)
     return [cycle_values(times, traces[:, TRACES.index(name)], done)
-            for name in ("v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)")]
+            for name in ("v(vint)", "v(xdut.out)", "v(we)", "v(xdut.xchannel.sum)")]
 
 
 def print_balance(found, samples, c_int, c_sum):
@@ -433,6 +442,11 @@ def main(argv=None):
     done = cycles_done(times)
     d, supply = traces[:, TRACES.index("v(d)")], traces[:, TRACES.index("i(vdda)")]
     stray = stray_changes(times, d, vddd)
+    first = start_level(times, d)
+    print(f"d_start_v = {first:.4f}")
+    if first < vddd / 2:
+        print("error: D was low before the first rising CLK edge, so the latches did not start as set", file=sys.stderr)
+        return 1
     levels = cycle_values(times, d, done)
     (folder / "d_record.txt").write_text("time v(d)\n" + "".join(
         f"{cycle * CLOCK_PERIOD:.6e} {level:.6e}\n" for cycle, level in enumerate(levels)))

@@ -78,3 +78,50 @@ def test_command_fails_on_a_file_without_subcircuit(tmp_path):
     source.write_text("* nothing\n")
     assert merge.main([str(source), str(tmp_path / "b.spice")]) == 1
     assert merge.main([str(tmp_path / "missing.spice"), str(tmp_path / "b.spice")]) == 1
+
+
+# SEPARATE INSTANCES
+UNITS = "tests/cases/units_schematic.spice"
+
+
+def test_schematic_counts_separate_instances_and_m_once():
+    with open(UNITS) as stream:
+        counts = merge.schematic_instances([stream.read()], "units")
+    assert counts[("sg13_hv_pmos", "in", "vdd", ("mid", "vdd"), 90e-6)] == 2
+    assert counts[("sg13_hv_pmos", "in", "vdd", ("drain", "vdd"), 90e-6)] == 1
+
+
+def test_fingers_of_separate_instances_stay_apart():
+    with open(UNITS) as stream:
+        counts = merge.schematic_instances([stream.read()], "units")
+    with open("tests/cases/units_extracted.spice") as stream:
+        found = devices(merge.merge(stream.read(), counts))
+    pair = [words for words in found.values() if "MID" in words[1:4]]
+    assert len(pair) == 2
+    assert all(float(parameters(words)["w"]) == pytest.approx(2.5e-6) for words in pair)
+    assert len({words[0] for words in pair}) == 2
+    single = [words for words in found.values() if "DRAIN" in words[1:4]]
+    assert len(single) == 1
+    assert float(parameters(single[0])["w"]) == pytest.approx(7.5e-6)
+    assert parameters(single[0])["ng"] == "3"
+
+
+def test_a_device_line_with_fingers_splits_among_instances():
+    counts = {("sg13_hv_pmos", "in", "vdd", ("drain", "vdd"), 90e-6): 3}
+    with open("tests/cases/units_extracted.spice") as stream:
+        found = devices(merge.merge(stream.read(), counts))
+    single = [words for words in found.values() if "DRAIN" in words[1:4]]
+    assert len(single) == 3
+    assert all(float(parameters(words)["ad"]) == pytest.approx(0.85e-12) for words in single)
+
+
+def test_fingers_that_do_not_divide_among_instances_fail():
+    counts = {("sg13_hv_pmos", "in", "vdd", ("mid", "vdd"), 90e-6): 3}
+    with open("tests/cases/units_extracted.spice") as stream:
+        with pytest.raises(NetlistError, match="do not divide"):
+            merge.merge(stream.read(), counts)
+
+
+def test_schematic_without_the_top_cell_fails():
+    with pytest.raises(NetlistError, match="no schematic"):
+        merge.schematic_instances([".subckt other A\n.ends\n"], "units")

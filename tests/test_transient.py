@@ -4,7 +4,7 @@ import subprocess
 import numpy
 import pytest
 
-from ostium import transient
+from ostium import model, transient
 from ostium.transient import SimulationError
 
 
@@ -211,7 +211,7 @@ def spice_environment(monkeypatch):
 
 def test_equilibrium_deck_closes_the_loop_on_the_instance(spice_environment):
     deck = transient.equilibrium_deck({"iin": "0", "vint": "1.5", "tclk": "4u"})
-    assert "rfeedback feedback xdut.sum 1k" in deck and "vfeedback xdut.out feedback 0" in deck
+    assert "rfeedback feedback xdut.xchannel.sum 1k" in deck and "vfeedback xdut.out feedback 0" in deck
     assert "xcopy" not in deck and "loop_start" not in deck and "loop_latches" in deck
     assert "gmin=1e-15" in deck
 
@@ -240,7 +240,7 @@ def test_equilibrium_without_a_figure_fails(tmp_path, monkeypatch, spice_environ
 
 
 def test_equilibrium_with_an_ignored_initial_condition_fails(tmp_path, monkeypatch, spice_environment):
-    text = "Warning : IC on non-existent node - xdut.xff.net5, ignored\nsum_start = 1.5\nfeedback_na = 0\n"
+    text = "Warning : IC on non-existent node - xdut.xchannel.xff_net5, ignored\nsum_start = 1.5\nfeedback_na = 0\n"
     monkeypatch.setattr(transient.subprocess, "run", fake_equilibrium(text))
     with pytest.raises(SimulationError):
         transient.find_equilibrium(tmp_path, {"iin": "0", "vint": "1.5"})
@@ -272,7 +272,7 @@ class FakeNgspice:
         self.flips -= flipping
         rows = numpy.column_stack([times, d, numpy.full_like(times, -5e-6), numpy.full_like(times, 1.5),
                                    numpy.full_like(times, 1.4), numpy.full_like(times, 1.5), numpy.full_like(times, 1.5)])
-        raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.sum)"], rows.tolist())
+        raw_file(cwd / "piece.raw", ["time", "v(d)", "i(vdda)", "v(vint)", "v(xdut.out)", "v(we)", "v(xdut.xchannel.sum)"], rows.tolist())
         self.calls.append((self.start, float(duration), options))
         stdout.write(self.log)
         return subprocess.CompletedProcess(command, 0)
@@ -314,7 +314,7 @@ def test_piece_with_an_ignored_initial_condition_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     fake = FakeNgspice(flip=1.0)
-    fake.log = "Warning : IC on non-existent node - xdut.xcore.xswitch_pair.shifta, ignored\n"
+    fake.log = "Warning : IC on non-existent node - xdut.xchannel.xswitch_pair_shifta, ignored\n"
     monkeypatch.setattr(transient.subprocess, "run", fake)
     with pytest.raises(SimulationError, match="lacks"):
         transient.simulate(tmp_path, 8, {"iin": 0, "vint": "1.5"}, 1.2, piece_cycles=8)
@@ -334,3 +334,26 @@ def test_windows_closed_waits_on_an_undecided_level():
     times = numpy.linspace(0, 400 * transient.CLOCK_PERIOD, 16001)
     traces = numpy.full((times.size, 1), 0.6)
     assert not transient.windows_closed(times, traces, 1.2, [64], 256)
+
+
+# START STATE
+def test_start_level_reads_d_before_the_first_edge():
+    times = numpy.linspace(0, 2 * transient.CLOCK_PERIOD, 801)
+    d = numpy.where(times < transient.CLOCK_RISE + 50e-9, 1.2, 0.0)
+    assert transient.start_level(times, d) == pytest.approx(1.2)
+
+
+def test_start_level_sees_a_latch_that_started_low():
+    times = numpy.linspace(0, 2 * transient.CLOCK_PERIOD, 801)
+    d = numpy.where(times < 0.3e-6, 1.2, 0.0)
+    assert transient.start_level(times, d) < 0.6
+
+
+def test_missing_node_pattern_matches_ngspice(tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text("missing node\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.ic v(xdut.xchannel.nothing)=0\n"
+                    ".nodeset v(xdut.nowhere)=1\n.control\ntran 1n 10n\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    assert model.MISSING_NODE.search(text), text
+    assert len(model.MISSING_NODE.findall(text)) == 2

@@ -1,4 +1,4 @@
-ostium capacitances bench: Cint and the capacitance at SUM on the whole core
+ostium capacitances bench: Cint and the capacitance at SUM on the channel macro
 .include ../../blocks/bias_shared.spice
 .include ../../blocks/bias.spice
 .include ../../blocks/integrator.spice
@@ -7,7 +7,7 @@ ostium capacitances bench: Cint and the capacitance at SUM on the whole core
 .include ../../blocks/iref_n.spice
 .include ../../blocks/iref_p.spice
 .include ../../blocks/switch_pair.spice
-.include ../../blocks/ostium.spice
+.include ../../blocks/channel.spice
 .param vdd=3.3 vddd=1.2 vint=1.5
 
 * SUPPLIES AND REFERENCES
@@ -16,25 +16,40 @@ vddd vddd 0 {vddd}
 ibias vdda ibias 1u
 vint vint 0 {vint}
 
-* CORE WITH SUM AND OUT HELD
-* The whole core loads SUM: R_ISO with its body, the switch_pair's output cascodes, the OTA's
-* input and the wire load. WE is held at VINT, since the 5 nF electrode is a short at 100 kHz.
-* An AC drive on OUT or SUM returns the capacitance between the driven node and the rest in the
-* current of vsum. D is held high, as in the loop bench's first cycles.
+* MACRO WITH SUM AND OUT HELD
+* The whole macro loads SUM: R_ISO with its body, the switch_pair's output cascodes, the OTA's
+* input and the macro's own wiring. WE is held at VINT, since the 5 nF electrode is a short at
+* 100 kHz. SUM is held inside the macro, where vsum also takes the steered current. An AC drive on
+* OUT or SUM returns the capacitance between the driven node and the rest in the current of vsum.
+* D is held high by an ideal source and CLK low, as in the loop bench's first cycles.
 vwe we 0 {vint}
-vsum sum 0 dc {vint} ac 0
+vsum xchannel.sum 0 dc {vint} ac 0
 vout out 0 dc {vint} ac 0
-vdecision dq_source 0 {vddd}
-rdecision dq_source dq 1k
-xcore vdda vddd 0 ibias vint we sum out out dq cmp ostium_core
-.nodeset v(ibias)=1.85 v(xcore.gb)=0.85 v(xcore.gpb)={vdd-0.95}
-.nodeset v(xcore.vcp)={vdd-2} v(xcore.ifeed)=1.3 v(xcore.gp)={vdd-1.3}
-.nodeset v(xcore.xswitch_pair.shifta)=0 v(xcore.xswitch_pair.shiftb)={vdd}
+vdecision d 0 {vddd}
+vclock clk 0 0
+xbias_shared vdda 0 ibias gb gpb vcp bias_shared
+xchannel vdda vddd 0 gb gpb vcp ibias vint we clk d out out channel
+
+* STARTING GUESSES
+* The gate lines, the level shifter with D high and the slave latch with Q high.
+.nodeset v(ibias)={1.82-0.61*(vdd-3.3)} v(gb)={0.83-0.29*(vdd-3.3)} v(gpb)={2.36+1.31*(vdd-3.3)}
+.nodeset v(vcp)={1.32+1.85*(vdd-3.3)} v(xchannel.ifeed)={1.31-0.14*(vdd-3.3)} v(xchannel.gp)={2+1.19*(vdd-3.3)}
+.nodeset v(xchannel.xswitch_pair_shifta)=0 v(xchannel.xswitch_pair_shiftb)={vdd}
+.nodeset v(xchannel.xff_net5)={vddd} v(xchannel.xff_net1)=0 v(xchannel.xff_net2)=0
 .option gmin=1e-15
 
 .control
 set num_threads=1
 op
+
+* STEERED CURRENT
+* With D high the sink draws Iref out of SUM, which vsum supplies only if it holds SUM itself.
+let steered_na = -1e9*i(vsum)
+print steered_na
+if steered_na lt 100 or steered_na gt 150
+  echo capacitances bench: vsum does not carry the steered current
+  quit 1
+end
 
 * CINT
 alter vout acmag=1

@@ -29,7 +29,8 @@ A conversion opens on a rising edge of D, runs at least N cycles and closes befo
 | switch_pair | blocks/switch_pair.spice | layout/switch_pair.py | output and dump cascodes for each source, switches at their sources, level shifter 1.2 V to VDDA, drivers |
 | comparator | blocks/comparator.spice | layout/comparator.py | PMOS pair with a 4.3:1 cross-coupled load (0.3 µA tail), current-starved gain stage and inverter, last inverter on VDDD |
 | riso | blocks/riso.spice | layout/riso.py | four rhigh bars, 100 kΩ typical |
-| ostium | blocks/ostium.spice | no | top level and estimated wire loads between the cells; the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD |
+| channel | blocks/channel.spice | layout/channel.py | the channel macro: every cell but bias_shared, and the kit flip-flop sg13g2_dfrbpq_1 with RESET_B tied to VDDD; FB is a pin of its own, and xschem/channel.sym is its symbol |
+| ostium | blocks/ostium.spice | no | bias_shared beside one channel macro, with FB joined to OUT |
 | window counter | rtl/window_counter.sv | flow/run.sh | SystemVerilog, D sampled on the falling CLK edge, windows of at least 2048 cycles, over-range after 4095 |
 
 Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` writes into build/gmid (ostium/gmid.py).
@@ -152,7 +153,15 @@ Each drawn cell has one KLayout script in layout/ that places the kit's PCells (
 | bias | the four integrator and two comparator units in one NMOS row as dummy, I C I I C I, dummy; the four feed units in one PMOS row between dummies; the gate lines at the same places as in bias_shared, so the two cells abut |
 | riso | the four bars side by side at one pitch, with a bar at each end shorted to VSS as a dummy, so the outer bars etch like the inner ones |
 
-Each drawn cell has a configuration of its own (signoff/CELL.toml, kind analog, the three corners) with DRC, LVS, extraction and a row on that block alone. In signoff/ostium.toml the drawn cells are simulated from their extraction. Magic writes every finger as a device of its own, which turned the integrator's 14 devices into 121, so `make extract` merges parallel fingers back into the schematic's devices (ostium/merge.py) and keeps every wiring capacitance, and the converter's benches simulate that netlist.
+layout/channel.py draws the channel macro. It places the seven analog cells from their own GDS and the kit's sg13g2_dfrbpq_1 from the kit's standard-cell GDS, wires them with straight Metal4 and Metal5 over the cells, and writes the macro's LEF abstract (build/layout/channel.lef) beside its GDS. The bias sits at the bottom edge, so bias_shared placed below the macro meets its Metal2 gate lines at the same x. The integrator is above the bias with its capacitors low, and a column on the right holds iref_p and iref_n, the comparator with the flip-flop beside its output, and switch_pair, mirrored so that SUM leaves towards the integrator and D towards the logic edge. R_ISO sits between the integrator and switch_pair on the SUM track.
+
+- SUM is one Metal4 track from switch_pair to the integrator's SUM column, with R_ISO on it. Only quiet lines cross it, on Metal5, and it runs nowhere near CLK, D, CMP, the switch gate lines or the flip-flop.
+- OUT leaves the integrator at its top and reaches the comparator's input from the left, away from CMP, D and the flip-flop.
+- The gate lines and the bias outputs IOTA, ICMP and IFEED run in the gap between the integrator and the right column, clear of every switching net.
+
+The coupling bench (ostium/coupling.py) sums the extracted capacitance from each switching net to SUM and to OUT, and signoff/channel.toml holds both totals to 1 fF beside the power row.
+
+Each drawn cell has a configuration of its own (signoff/CELL.toml, kind analog, the three corners) with DRC, LVS, extraction and a row on that block alone, and signoff/channel.toml checks the macro's DRC, LVS and LEF with bias_shared beside it. In signoff/ostium.toml the macro and bias_shared are the drawn leaves, and the macro's flat extraction is what every converter bench simulates. Its net names are the schematic's, with a cell's inner nets named as x1_n (xswitch_pair_shifta, xff_net5), which is how the benches' `.ic` and `.nodeset` reach them. Magic writes every finger as a device of its own, which turns the macro's 140 devices into 269, so `make extract` merges parallel fingers back into the schematic's devices (ostium/merge.py) and keeps every wiring capacitance, and the converter's benches simulate that netlist. Units that the schematic writes as separate instances (the bias's four feed units, the comparator's input and load units) stay separate devices, so each keeps a mismatch draw of its own.
 
 ## Documents
 

@@ -23,7 +23,38 @@ and one LSB of a 2048-cycle conversion is 0.12 nA, since one decision that chang
                  IBIAS 1 uA ── bias_shared ── GB, GPB, VCP, VCN ── bias ── IOTA, ICMP, IFEED
 ```
 
-Every analog cell is drawn (doc/figures): bias_shared, bias, R_ISO (riso), the integrator, switch_pair, iref_n, iref_p and the comparator. bias_shared holds the diodes that one channel or several share, and bias holds the channel's own unit devices fed from its gate lines. The top level joins the cells with estimated wire loads, and the decision flip-flop is the kit's sg13g2_dfrbpq_1.
+The channel is drawn whole as one macro (layout/channel.py), which holds bias, R_ISO (riso), the integrator, switch_pair, iref_n, iref_p, the comparator and the decision flip-flop, the kit's sg13g2_dfrbpq_1. bias_shared holds the diodes that one channel or several share and sits beside the macro, which takes its gate lines GB, GPB, VCP and VCN. The single-channel IP is bias_shared beside one macro, with the macro's FB joined to OUT.
+
+## Channel macro
+
+![channel macro](figures/channel.png)
+
+The macro is 188.0 × 171.5 µm (32,386 µm²), and bias_shared beside it 9,352 µm², 41,738 µm² in all against a budget of 50,000 µm². bias_shared is placed below the macro's bottom edge, where its Metal2 gate lines meet the macro's at the same x. Its abstract (build/layout/channel.lef, written by the same script) has every pin below on the layer given, and obstructions over the whole macro from Metal1 to TopMetal1. xschem/channel.sym is its symbol, with the pins of blocks/channel.spice in the same order.
+
+| pin | edge | layer | centre (µm) | use |
+|---|---|---|---|---|
+| VDDA | top, whole width | Metal4 | 94.00, 170.25 | analog supply |
+| VSS | bottom, whole width | Metal4 | 94.00, 1.25 | ground for both domains |
+| VDDD | right | Metal4 | 187.50, 75.00 | flip-flop, level shifter, last comparator inverter |
+| GPB | bottom | Metal2 | 94.18, 0.50 | PMOS diode gate from bias_shared |
+| GB | bottom | Metal2 | 100.78, 0.50 | NMOS diode gate from bias_shared |
+| VCP | bottom | Metal2 | 101.38, 0.50 | PMOS cascode gate from bias_shared |
+| VCN | bottom | Metal2 | 101.98, 0.50 | NMOS cascode gate, IBIAS of bias_shared |
+| VINT | bottom | Metal5 | 123.50, 0.50 | electrode potential |
+| WE | top | Metal5 | 112.50, 171.00 | working electrode |
+| CLK | right | Metal2 | 187.50, 63.50 | clock |
+| D | right | Metal4 | 187.50, 68.60 | decision, to the window counter |
+| OUT | left | Metal4 | 0.50, 161.00 | integrator output, joined to FB one level up |
+| FB | left | Metal4 | 0.50, 61.30 | lower plate of Cint |
+
+SUM is one Metal4 track from switch_pair to the integrator, with R_ISO on it, and only quiet lines cross it. OUT reaches the comparator away from CMP, D and the flip-flop, and the gate lines and bias outputs run in a gap of their own between the integrator and the right column. The coupling bench of signoff/channel.toml (ostium/coupling.py) sums the extracted capacitance from every switching net (CLK, D, CMP, the switch gate lines and level shifter, and the flip-flop's and comparator's switching nodes) to SUM and to OUT:
+
+| victim | coupling | largest part |
+|---|---|---|
+| SUM | 1.24 aF | switch_pair's dhigh line, 1.24 aF |
+| OUT | 154 aF | the comparator's own load node RIGHT, 148 aF, inside the comparator cell |
+
+At the 1.2 V swing of the logic nets, 1.24 aF moves 1.5 aC into SUM at each edge, against 2 fC allowed for a whole steered pulse.
 
 ## Ports
 
@@ -172,6 +203,7 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 
 | cell | picture | area (µm²) |
 |---|---|---|
+| channel | the macro above | 32386 |
 | integrator | ![integrator](figures/integrator.png) | 11321 |
 | iref_n | ![iref_n](figures/iref_n.png) | 1817 |
 | iref_p | ![iref_p](figures/iref_p.png) | 1257 |

@@ -42,6 +42,11 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Metal1 space to a substrate tie.** With xvcn moved under the gate-line tracks of bias_shared, its GB line sat 0.18 um from its own tie's Metal1 (M1.e, 0.22 um). The device moved up by 0.1 um.
 - **A row that took no supply.** riso's first configuration was refused because its deck never used `{vdd}`, which signoff asks of a bench judged at corners of supply. riso has no supply, and the row now gives that as its reason, since the corners bear on it through rhigh's process corner and temperature only.
 
+- **Macro supply landings on diffusion.** The first channel layout dropped the bias's VDDA via stacks at points that the cell's Metal1 did not cover, so they landed over the feed row's diffusion and joined nothing. LVS then found the feed row's well and sources on a net of their own (`signoff extract signoff/channel.toml channel`). The stacks now sit on the cell's VDDA strip at its left edge. The same run found the IFEED and GP landings beside the comb-shaped GN and GP tracks of iref_n and iref_p, which now land on the combs' teeth.
+- **Thick-oxide space between iref_p and iref_n.** Abutting the two mirror cells at 0.32 um left their ThickGateOx regions closer than 0.86 um (TGO.e). iref_p moved 1 um to the left.
+- **Long SINK and SOURCE routes.** In the first floorplan iref_n and iref_p sat at the bottom of the right column, about 80 um below switch_pair, and their outputs ran some 120 um each (19 and 12 fF). Every switching of the steered current then moved about 1 fC into SUM, and pulse_charge rose from 0.17 to 1.13 fC at tt (`signoff sim signoff/ostium.toml pulse --corner tt`); with those two nets' capacitors taken out of the extraction it read 0.23 fC. The two mirrors now sit right below switch_pair with their outputs at their top edges, and the comparator with the flip-flop at the bottom of the column, so SINK and SOURCE carry 6.0 and 5.3 fF.
+- **Separate units merged into one device.** Merging parallel fingers by their nets alone made the bias's four feed units one device of 10 um, which would take one mismatch draw where the schematic gives four, and the comparator's input and load units likewise. ostium/merge.py now reads the schematic and deals the fingers out to as many devices as the schematic has separate instances, so the macro keeps 140 devices.
+
 ## Whole loop
 
 - **Wrong starting point for SUM.** A plain `op` has no solution for the loop's floating nodes (SUM and OUT have no DC path), and its transient fallback gave the equilibrium copy 1.33 V instead of VINT. The loop then started 170 mV off and D stuck low. The copy's operating point is now read from an initial transient solution, where `.ic` holds the loop's nodes.
@@ -64,6 +69,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Whole conversion slowed by its own slots.** With the converter's run given ten slots on eight cores, so that the whole conversion starts with the first runs, a clean-clone CI run had the whole conversion at 20 cycles a minute after 18 minutes, with the drawn cells' runs and two loop runs of a review beside it, which would have taken it past 100 minutes. That run was stopped. Every long command bench but the whole conversion now runs at nice 10, so the whole conversion keeps a core.
 
 - **Plain runs counted as samples.** The first ostium/loopspread.py took every run whose header named a seed as a mismatch sample, but signoff writes a seed into the plain runs' headers too, so `python3 -m ostium.loopspread build/sim/loopspread/spec/conv` stopped with "seed 1: two runs at 0 nA". It now takes only runs whose header loads the kit's mismatch libraries, and a test holds a plain run with a seed.
+
+- **Block benches on the macro.** Moving the block benches onto the macro met these. The open-loop OTA carried the steered Iref through the ota bench's DC inductor, which read the offset as -3.22 mV, so the gain copies close their DC path through a unity-gain buffer into SUM. With OUT at VINT the loop copy's comparator latch settled halfway between its states at ss_cold, so that copy holds OUT 0.2 V below VINT at every corner. The operating points of the macro fell back to gmin steps from guesses on the gate lines alone (50 s a run at tt, up to 210 s at ss_cold), because the kit's OSDI devices have no voltage limiting, so every deck now guesses the inner nets too. The comparator bench read the OTA's steady 0.25 uA into OUT's source as kickback until it took its window after each step and subtracted that current. The steering delay read 4.5 ns long with SUM held through 1 kOhm, and the swing limit read 54.6 mV instead of 41.8 mV with the overdrive applied through R_ISO, so passives holds SUM with an ideal source by its inner name. The pulse bench stopped with "timestep too small" as the comparator regenerated, and takes the comparator bench's charge tolerance. In the iref bench the nodesets on the flip-flop's slave were lost in gmin stepping and Q fought the D source, so D is held by that source alone.
 
 ## Overload
 
