@@ -80,7 +80,7 @@ def loop_traces(folder, out, cycles=12):
     axes[0].set_ylabel("D (V)")
     axes[1].plot(time, (data[inside, columns["v(xdut.out)"]] - vint) * 1e3)
     axes[1].set_ylabel("OUT - VINT (mV)")
-    axes[2].plot(time, (data[inside, columns["v(xdut.sum)"]] - vint) * 1e3)
+    axes[2].plot(time, (data[inside, columns["v(xdut.xchannel.sum)"]] - vint) * 1e3)
     axes[2].set_ylabel("SUM - VINT (mV)")
     axes[2].set_xlabel("time from cycle 40 (us)")
     for axis in axes:

@@ -72,6 +72,12 @@ def wire(points):
             corner(*here)
 
 
+def elbow(first, second):
+    """Metal4 from one landing to another: across at the first's height, then along to the second."""
+    horizontal(4, first[1], first[0], second[0])
+    vertical(4, second[0], first[1], second[1])
+
+
 def pin(name, level, x0, y0, x1, y1):
     box(METALS[level], x0, y0, x1, y1)
     top.shapes(layout.layer(METALS[level][0], LABEL)).insert(pya.DText(name, (x0 + x1) / 2, (y0 + y1) / 2))
@@ -104,8 +110,8 @@ def cell(name, dx, dy, mirror=False):
 # their outputs at their top edges, then switch_pair right above them, mirrored so that SUM leaves
 # towards the integrator and D towards the logic edge. R_ISO sits between the integrator and
 # switch_pair on the SUM track.
-# SINK and SOURCE stay short: every femtofarad on them moves about 0.05 fC into SUM with each
-# switching of the steered current, and their first routes of about 120 um cost 0.9 fC a pulse.
+# SINK and SOURCE stay short: part of the charge on them reaches SUM each time the steered current
+# switches, and their first routes of about 120 um added some 0.9 fC to every pulse.
 bias = cell("bias", 2.2, 5.05)
 integrator = cell("integrator", 3.65, 134.4)
 comparator = cell("comparator", 142.6, 2.8)
@@ -231,16 +237,14 @@ gp_iref_n = iref_n.at(5.2, 43.98)
 gp_iref_p = iref_p.at(4.5, 42.4)
 stack(*gp_iref_n, 1, 4, base=(0.25, 0.13))
 stack(*gp_iref_p, 2, 4, base=(0.15, 0.25))
-horizontal(4, gp_iref_n[1], gp_iref_p[0], gp_iref_n[0])
-vertical(4, gp_iref_p[0], gp_iref_p[1], gp_iref_n[1])
+elbow(gp_iref_n, gp_iref_p)
 
 # CMP
 cmp_comparator = comparator.at(4.0, 5.0)
 cmp_flop = flop.at(0.43, 1.48)
 stack(*cmp_comparator, 3, 4, base=(0.15, 0.25))
 stack(*cmp_flop, 1, 4, base=(0.17, 0.25))
-horizontal(4, cmp_comparator[1], cmp_comparator[0], cmp_flop[0])
-vertical(4, cmp_flop[0], cmp_flop[1], cmp_comparator[1])
+elbow(cmp_comparator, cmp_flop)
 
 # D
 d_flop = flop.at(12.5, 2.6)

@@ -48,53 +48,56 @@ Every analog device is sg13_hv, sized from the gm/ID tables that `make gmid` wri
 | CLK | logic in | 250 kHz | 50 % duty |
 | D | logic out | | latched decision, to the window counter |
 
+The channel macro's own pins, with FB apart from OUT and the gate lines that bias_shared feeds, are in the datasheet's "Channel macro".
+
 ## Results
 
-The figures below come from `bash .ci/run` in a clean clone of commit cc4c6d2, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter and for every drawn cell. In the converter's configuration every analog cell (bias_shared, bias, riso, the integrator, iref_n, iref_p, switch_pair and the comparator) is simulated from its extracted layout, and the top level from its schematic, with estimated wire loads on the nets between the cells and the kit's flip-flop and inverter from their SPICE (marked x+s). A row on a drawn cell alone is marked x, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+The figures below come from `bash .ci/run` in a clean clone of commit 476e904, run with an empty HOME, CI=true and nothing else on the machine. That is `signoff run` on every configuration in signoff/, which ended with SIGNOFF PASS for the converter, for the channel macro and for every drawn cell. In the converter's configuration the channel macro and bias_shared are the drawn leaves, and every converter bench simulates the macro's flat extraction beside bias_shared's extraction, with no estimated wire load left (marked M). The loop benches add the kit's inverter as the window counter's input load, from its SPICE. A row on a drawn cell alone is marked x, and a figure of the loop model is marked m. Corners: tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 0.08 / 0.00 / 0.11 | 0.08 / 0.00 / 0.77 | 0.08 / 0.00 / 0.11 | x+s | conv |
-| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | 0.01 | | | x+s | conv_full |
-| OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | x | ota |
-| loop phase margin | ≥ 60 deg | 89.8 | 81.7 | 105.0 | x+s | ota |
-| hysteresis Δ | 60 to 150 mV | 109.4 | 91.1 | 122.7 | x | cmp |
-| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -1.05 to +1.14 | -1.14 to +1.25 | -0.98 to +1.06 | x+s | iref |
-| input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 8.3 | | | x+s | noise |
-| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 22.3 | | | x+s | power |
-| model against transistors at -80 / 0 / +80 nA | ≤ 2 nA | 0.00 / 0.00 / 0.17 | | | m, x+s | agreement |
-| INL on the model with the charge per pulse, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0084 | 0.0096 | 0.0067 | m | model |
+| conversion, 256-cycle window, \|error\| at -80 / 0 / +80 nA | ≤ 4 nA | 0.08 / 0.00 / 0.11 | 0.08 / 0.00 / 0.77 | 0.08 / 0.00 / 0.11 | M | conv |
+| conversion_full, 2048 cycles at +50 nA | ≤ 4 nA | 0.05 | | | M | conv_full |
+| OTA DC gain | ≥ 60 dB | 89.0 | 88.8 | 89.1 | M | ota |
+| loop phase margin | ≥ 60 deg | 89.5 | 81.3 | 104.7 | M | ota |
+| hysteresis Δ | 60 to 150 mV | 109.4 | 91.1 | 122.8 | M | cmp |
+| I+ - I-, mean ± 3 sigma of 30 samples | within ±3 nA | -0.98 to +1.04 | -1.06 to +1.13 | -0.92 to +0.97 | M | iref |
+| input current noise in 61 Hz, estimate from .noise | ≤ 15 pA rms | 8.3 | | | M | noise |
+| analog power at 250 kHz, VDDA and IBIAS | ≤ 30 µW | 22.3 | | | M | power |
+| model against transistors at -80 / 0 / +80 nA | ≤ 2 nA | 0.00 / 0.00 / 0.17 | | | m, M | agreement |
+| INL on the model with the charge per pulse, mean of 16 conversions (stretch) | ≤ 0.2 nA | 0.0084 | 0.0088 | 0.0063 | m | model |
 | window counter bench, failures | 0 | 0 | | | RTL | logic |
 | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | route and DRC violations | 0 | 0 | | | routed block | flow |
 | setup / hold slack, worst of slow and fast with 5 % derate | ≥ 0 ns | 1900.04 / 0.11 | | | routed block | flow |
-| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.17 | 0.41 | 0.08 | x+s | pulse |
-| Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -0.87 to +0.95 | -1.02 to +0.93 | -0.77 to +0.94 | x+s | iref |
-| SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.8 to +6.4 | -6.1 to +5.9 | -7.4 to +7.1 | x | ota |
-| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.7 to 120.1 | 80.4 to 101.7 | 112.0 to 133.5 | x | cmp |
-| WE move from RSTN's fall through 1 ms low at +80 nA to the next window's close (own row, review R5) | ≤ 1 mV | 0.06 | | | x+s, RTL | conv_rstn |
-| first window after that reset, \|error\| (own row, review R5) | ≤ 4 nA | 0.11 | | | x+s, RTL | conv_rstn |
-| conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.52 to +0.57 | | | m, x+s | spread |
-| conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -0.94 to +0.87 | | | m, x+s | spread |
-| changes of D in the compared window, model against transistors, at -80 / 0 / +80 nA (own row) | ≤ 10 % | 0.0 / 8.2 / 0.0 | | | m, x+s | agreement |
-| first window after 200 cycles at -150 / +150 nA, against the current R_ISO delivered (own row) | ≤ 4 nA | 0.16 / 0.12 | 0.39 / 0.14 | 0.04 / 0.25 | x+s | overload |
-| changes of D while OUT is out of its band in that overload, -150 / +150 nA (own row) | 0 | | | 0 / 0 | x+s | overload |
-| charge balance from the last rising edge of D before that overload to the close of the first window after it, against the mean applied input, -150 / +150 nA (own row, review V2) | ≤ 0.12 nA | 0.02 / 0.03 | 0.06 / 0.03 | 0.06 / 0.07 | x+s | overload |
-| I+ - I- at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±3 nA | -1.05 to +1.14 / -1.05 to +1.14 | -1.14 to +1.25 / -1.14 to +1.24 | -0.98 to +1.06 / -0.98 to +1.05 | x+s | iref |
-| Iref against IBIAS/8 at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -0.87 to +0.95 / -0.87 to +0.95 | -1.02 to +0.93 / -1.02 to +0.93 | -0.77 to +0.94 / -0.77 to +0.94 | x+s | iref |
-| OTA DC gain at VINT 1.1 / 2.0 V (own row) | ≥ 60 dB | 76.2 / 84.7 | 83.4 / 83.2 | 65.5 / 85.4 | x | ota |
-| loop phase margin at VINT 1.1 / 2.0 V (own row) | ≥ 60 deg | 89.7 / 90.0 | 81.5 / 82.0 | 104.9 / 105.1 | x+s | ota |
-| Δ at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 98.8 to 120.2 / 98.6 to 120.0 | 80.5 to 101.7 / 78.9 to 100.1 | 112.1 to 133.5 / 111.9 to 133.4 | x | cmp |
-| SUM - VINT at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -6.6 to +6.3 / -6.9 to +6.5 | -6.0 to +5.8 / -6.3 to +6.0 | -7.3 to +7.0 / -7.6 to +7.2 | x | ota |
+| steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.42 | 0.63 | 0.32 | M | pulse |
+| Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.11 to +1.21 | -1.30 to +1.24 | -0.98 to +1.17 | M | iref |
+| SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -5.1 to +4.2 | -4.5 to +3.7 | -5.7 to +4.7 | M | ota |
+| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 96.2 to 123.1 | 78.1 to 104.5 | 109.4 to 136.5 | M | cmp |
+| WE move from RSTN's fall through 1 ms low at +80 nA to the next window's close (own row, review R5) | ≤ 1 mV | 0.06 | | | M, RTL | conv_rstn |
+| first window after that reset, \|error\| (own row, review R5) | ≤ 4 nA | 0.11 | | | M, RTL | conv_rstn |
+| conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.49 to +0.52 | | | m, M | spread |
+| conversion gain error on the model, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.20 to +1.11 | | | m, M | spread |
+| changes of D in the compared window, model against transistors, at -80 / 0 / +80 nA (own row) | ≤ 10 % | 0.0 / 0.0 / 0.0 | | | m, M | agreement |
+| first window after 200 cycles at -150 / +150 nA, against the current R_ISO delivered (own row) | ≤ 4 nA | 0.16 / 0.27 | 0.27 / 0.18 | 0.06 / 0.25 | M | overload |
+| changes of D while OUT is out of its band in that overload, -150 / +150 nA (own row) | 0 | | | 0 / 0 | M | overload |
+| charge balance from the last rising edge of D before that overload to the close of the first window after it, against the mean applied input, -150 / +150 nA (own row, review V2) | ≤ 0.12 nA | 0.02 / 0.04 | 0.07 / 0.03 | 0.06 / 0.08 | M | overload |
+| I+ - I- at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±3 nA | -0.98 to +1.04 / -0.98 to +1.04 | -1.06 to +1.13 / -1.06 to +1.13 | -0.92 to +0.97 / -0.92 to +0.97 | M | iref |
+| Iref against IBIAS/8 at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.11 to +1.21 / -1.11 to +1.21 | -1.30 to +1.24 / -1.30 to +1.24 | -0.98 to +1.17 / -0.98 to +1.17 | M | iref |
+| OTA DC gain at VINT 1.1 / 2.0 V (own row) | ≥ 60 dB | 76.2 / 84.7 | 83.4 / 83.2 | 65.5 / 85.4 | M | ota |
+| loop phase margin at VINT 1.1 / 2.0 V (own row) | ≥ 60 deg | 89.3 / 89.7 | 81.1 / 81.6 | 104.6 / 104.8 | M | ota |
+| Δ at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 96.3 to 123.2 / 96.1 to 123.0 | 78.2 to 104.6 / 76.8 to 102.8 | 109.5 to 136.6 / 109.3 to 136.4 | M | cmp |
+| SUM - VINT at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -5.0 to +4.2 / -5.2 to +4.3 | -4.4 to +3.7 / -4.6 to +3.8 | -5.6 to +4.7 / -5.8 to +4.8 | M | ota |
 
-The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance takes Cint and the capacitance at SUM from the same run (2.752 and 2.333 pF at ss_cold, measured on the whole core), and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.4, 16.7 and 6.2 dB, that is gm·R_ISO of 2.0 at ff_hot) and the crossover (2.49, 2.98 and 2.06 MHz). The comparator's decision delay for 20 mV of overdrive is 384, 387 and 371 ns, and it draws 0.68 µA. The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun. The whole conversion ran 2176 cycles at 58.7 cycles a minute, 37 minutes, beside the rest of the run, and the other loop runs went at 32 to 48 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 11 to 36 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Four planted faults were caught: iref_n_strap_short by LVS and the iref_n row, iref_n_short_segment and iref_p_short_segment by iref_imbalance, and logic_d_as_zero_one by logic_bench.
+The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance takes Cint and the capacitance at SUM from the same run (2.752 and 2.323 pF at ss_cold, measured on the macro), and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.52, 3.01 and 2.08 MHz). The comparator's decision delay for 20 mV of overdrive is 385, 387 and 372 ns on the macro, and the comparator draws 0.68 µA (its own configuration at tt). The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun, with D high before the first rising CLK edge as the latches' initial state sets it. The whole conversion ran 2163 cycles at 64.1 cycles a minute, 34 minutes, beside the rest of the run, and the other loop runs went at 32 to 56 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 9 to 35 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Three planted faults were caught: iref_n_short_segment and iref_p_short_segment by iref_imbalance, through `make extract`, which draws the macro again from the faulted mirror, and logic_d_as_zero_one by logic_bench; iref_n_strap_short was caught by LVS and the iref_n row in iref_n's own configuration.
 
-The rows that use the reference sources moved from the earlier clean-clone runs, because the bias is now drawn with its units as separate devices, each with a draw of its own: the spread of Iref against IBIAS/8 narrowed from -1.20 to +1.20 % to -1.02 to +0.95 % over the corners, and that of I+ - I- moved from -1.06 to +1.24 nA to -1.14 to +1.25 nA. The model's rows moved with its steering delay and noiseless agreement (review V3). Every other row gave the same figure as in the clean-clone run of 95e46a2, and the clean-clone run of ed91df3, before the code was tidied in cc4c6d2, gave every figure of this table.
+Against the clean-clone run of cc4c6d2, where the cells were extracted one by one and joined by estimated wire loads, these rows moved, each by less than its margin. The steered charge per pulse rose from 0.17, 0.41 and 0.08 fC to 0.42, 0.63 and 0.32 fC: the pulse bench now steps OUT across VINT so that the decision comes through the macro's own comparator and flip-flop, and the reference outputs SINK and SOURCE carry their drawn wiring (6.0 and 5.3 fF) in place of 8 fF estimates. The floorplan was mended once for this row, as doc/failures.md records. The 3 sigma spread of Iref against IBIAS/8 widened from -1.02 to +0.95 % to -1.30 to +1.24 %, and that of SUM - VINT narrowed from -7.6 to +7.2 mV to -5.8 to +4.8 mV. The decks now draw their mismatch on the macro's devices in another order, and a 3 sigma band of 30 samples carries about 13 % of sampling error. The spread of the model's conversion gain widened from -0.94 to +0.87 % to -1.20 to +1.11 %, with the block benches' draws. The loop phase margin fell by 0.3 to 0.4 deg at every corner, and the count of changes of D at 0 nA now agrees exactly with the model's. The whole conversion's error moved from 0.01 to 0.05 nA and the overload windows by up to 0.15 nA, within one integrator step of their windows. The other rows gave the earlier figures within their last printed digit or their sampling error.
 
-Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
+Each drawn cell's own configuration passed DRC, LVS and its row at every corner, and the macro's configuration passed DRC, LVS, its LEF and its rows with bias_shared beside it.
 
 | cell | area (µm²) | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
+| channel | 32988 | analog power with bias_shared, ≤ 30 µW; coupling from the switching nets to SUM / OUT, ≤ 1 fF each | 22.3; 1.24 aF / 154 aF | | |
 | integrator | 11321 | OTA gain alone, ≥ 60 dB | 89.0 | 88.8 | 89.1 |
 | iref_n | 1817 | sink and second output against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.90 to +0.77 | -0.97 to +0.84 | -0.84 to +0.73 |
 | iref_p | 1257 | source against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.52 to +0.54 | -0.58 to +0.60 | -0.48 to +0.49 |
@@ -104,7 +107,7 @@ Each drawn cell's own configuration passed DRC, LVS and its row at every corner.
 | bias | 6288 | feed against half the shared PMOS diode, mean ± 3 sigma of 30 samples, within ±1 % | -0.50 to +0.49 | -0.53 to +0.52 | -0.49 to +0.48 |
 | riso | 270 | R_ISO, 60 to 160 kΩ | 99.98 | 145.2 | 65.65 |
 
-The eight cells take 33,876 µm², 15,910 µm² of it in the two bias cells and riso.
+The macro (191.5 × 171.5 µm) and bias_shared beside it take 42,340 µm² against the 50,000 µm² of the plan's budget, and the eight drawn cells inside them 33,876 µm².
 
 ## Use
 
@@ -118,7 +121,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 41 minutes (41:23) in the clean-clone run of cc4c6d2 on 8 cores, and 5.4 CPU-hours (19,012 s of user and 301 s of system time, 7.8 cores on average, from `/usr/bin/time -v`); the run of ed91df3 took 45:30 and 5.9 CPU-hours. The converter's configuration took 40 minutes of it, and the eight drawn cells' configurations ran beside it in its first 10 minutes. The whole conversion starts with the converter's first runs and ran 2176 cycles at 58.7 cycles a minute, and the 30-sample rows at both ends of the VINT range filled the cores beside it. The loop transients' own analysis time was 81 minutes for the nine conv runs, 84 minutes for the six overload runs, 36 minutes for the whole conversion, 17 minutes for conv_rstn and 2 minutes for power, as the runs print it (simulator_seconds), and the three agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The earlier clean-clone run of 95e46a2 took 61 minutes and 6.7 CPU-hours on the same kind of machine, with the loop runs at 19 to 38 cycles a minute, so the rate of a loop run follows the machine's load more than its netlist. A machine with 2 cores must run the same 5.4 CPU-hours, which does not fit CI's 120 minutes.
+A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes.
 
 The datasheet is doc/datasheet.md.
 
@@ -126,15 +129,15 @@ The datasheet is doc/datasheet.md.
 
 ## Model and logic
 
-The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents switched a steering delay after the CLK edge, the load at OUT, OUT's swing limits, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. With OUT at a limit the OTA no longer moves it, so SUM runs away until R_ISO carries Iref and the electrode drifts with the rest of the input. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse, benches/model/passives.sp for R_ISO, OUT's load and swing, the OTA's even-order term, the comparator's delay on a ramp and the steering delay, and benches/model/capacitances.sp for Cint and the capacitance at SUM on the whole core), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. Its model side runs without input noise, as the transistor transient has none. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
+The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents switched a steering delay after the CLK edge, the load at OUT, OUT's swing limits, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. With OUT at a limit the OTA no longer moves it, so SUM runs away until R_ISO carries Iref and the electrode drifts with the rest of the input. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse, benches/model/passives.sp for R_ISO, OUT's load and swing, the OTA's even-order term, the comparator's delay on a ramp and the steering delay, and benches/model/capacitances.sp for Cint and the capacitance at SUM on the macro), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. Its model side runs without input noise, as the transistor transient has none. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
 
 The `logic` bench drives the window counter in Icarus with the model's D records for constant inputs, over-range cases and a reset in mid-conversion, and compares every report with the window rules of ostium/reconstruct.py, which the model and the reconstruction share. It also counts unknown outputs after reset. The `conv_rstn` bench (ostium/reset.py) runs the transistor loop at +80 nA and then drives the counter's RTL in Icarus with that run's D and RSTN low for 1 ms in mid-window. RSTN reaches only the counter and the counter only listens to D, so the two runs in sequence are the run of the whole channel. It prints how far WE moves from RSTN's fall to the close of the next window, and that window's current. The `flow` bench runs flow/run.sh, which takes the counter through the stock OpenROAD flow with its slow and fast corners and checks the result's DRC and timing at each corner with a 5 % derate.
 
 ## Simulation
 
-Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium (benches/loop_start.spice, benches/loop_latches.spice). The loop driver finds that equilibrium first, in a short run of the same instance with a 1 kΩ bench resistor from OUT to SUM and a bench current source on SUM that cancels the current the OTA would otherwise carry, so a mismatch sample starts from its own OTA offset and a loop bench can run samples. A loop run fails when ngspice reports an `.ic` or `.nodeset` on a node that the netlist lacks. Small-signal benches close the integrator's DC path with a 1e15 H bench inductor.
+Every bench starts from a DC operating point. The loop has no DC solution of its own, so the transient benches set OUT 0.25 V below VINT, give the flip-flop and the level shifter one state with `.ic`, and start SUM at the integrator's own equilibrium (benches/loop_start.spice, benches/loop_latches.spice). The loop driver finds that equilibrium first, in a short run of the same instance with a 1 kΩ bench resistor from OUT to SUM and a bench current source on SUM that cancels the current the OTA would otherwise carry, so a mismatch sample starts from its own OTA offset and a loop bench can run samples. The benches reach the macro's inner nets by the names of its flat extraction (v(xdut.xchannel.xff_net5)), and an element of a bench reaches an inner net by the same dotted name, as the equilibrium run's resistor reaches SUM. A loop run fails when ngspice reports an `.ic` or `.nodeset` on a node that the netlist lacks, and a conv run fails when D is low before the first rising CLK edge, where the latches' initial state sets it high (d_start_v). tests/test_blocks_on_macro.py checks every inner name that a deck uses against the channel's flat names. Small-signal benches close the integrator's DC path with a 1e15 H bench inductor, and the block benches hold OUT, D or SUM with ideal sources where the macro would otherwise fight them (the benches' comments say which).
 
-The loop transients (conv, conv_full, conv_rstn, power, agreement, overload) run through ostium/transient.py. Every bench takes the electrode potential as a parameter (`{vint}` in the decks, SIGNOFF_VINT in the loop driver), 1.5 V unless a row sets it. The overload bench steps the sensor current source as a piecewise linear source, which the loop driver continues across its pieces. A conv run prints the charge balance of its window, the rebuilt current with the charge left on Cint, on the capacitance at SUM and on the electrode added back, with Cint and the capacitance at SUM measured by the capacitances bench (benches/model/capacitances.sp) on the whole core, the same netlist and corner, so the capacitance at SUM holds R_ISO's body, the switch_pair's output drains, the OTA's input and the SUM wire load, and the bound that the capacitances' mismatch leaves on it. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
+The loop transients (conv, conv_full, conv_rstn, power, agreement, overload) run through ostium/transient.py. Every bench takes the electrode potential as a parameter (`{vint}` in the decks, SIGNOFF_VINT in the loop driver), 1.5 V unless a row sets it. The overload bench steps the sensor current source as a piecewise linear source, which the loop driver continues across its pieces. A conv run prints the charge balance of its window, the rebuilt current with the charge left on Cint, on the capacitance at SUM and on the electrode added back, with Cint and the capacitance at SUM measured by the capacitances bench (benches/model/capacitances.sp) on the macro, the same netlist and corner, so the capacitance at SUM holds R_ISO's body, the switch_pair's output drains, the OTA's input and the SUM track, and the bound that the capacitances' mismatch leaves on it. ngspice 45 evaluates the kit's OSDI transistor models at the last Newton iterate even after it rejects a time step. A diverged iteration at a latch edge then stops a run with "timestep too small", and in a quiet half cycle it can settle the decision flip-flop's master latch in its other state. The script runs the transient in pieces and starts a stopped piece again by `.ic` from the node voltages of its last accepted point, with the clock continued at that phase. D may change only within 100 ns after a rising CLK edge. A stretch in which it changes anywhere else is run again from the last point clear of an edge before the change, with the next tighter attempt, and a run in which such a change is left fails. The first attempt uses gear, reltol 1e-4, a 1 fC charge tolerance and a 40 ns step ceiling, and the reruns use 0.1 fC. A run ends once its windows have closed. Each result prints its restarts, flip reruns, stray changes of D, time points, simulator seconds and cycles a minute, and the script prints its progress to standard error. The option study behind these settings is in doc/review_runs.md, and the failures met on the way are in doc/failures.md.
 
 The noise figure is an estimate from `.noise`: ngspice has no periodic noise analysis and its devices are silent in transient. The bench reads the noise of the current into Cint in each switch state, averages the two spectra and weights them by the sinc² of a 2048-cycle conversion from 0.1 Hz to 1 MHz.
 
@@ -152,11 +155,13 @@ Each drawn cell has one KLayout script in layout/ that places the kit's PCells (
 | bias_shared | the eight diode units and the two reference units in one NMOS row as dummy, D D R D D D D R D D, dummy, so both share the row's centroid; the eight PMOS diode units in one row between dummies; well ties along the rows, since a 90 µm unit is longer than a tie reaches |
 | bias | the four integrator and two comparator units in one NMOS row as dummy, I C I I C I, dummy; the four feed units in one PMOS row between dummies; the gate lines at the same places as in bias_shared, so the two cells abut |
 | riso | the four bars side by side at one pitch, with a bar at each end shorted to VSS as a dummy, so the outer bars etch like the inner ones |
+| channel | none of its own: the cells keep their matching, and the floorplan below keeps SUM, OUT, SINK and SOURCE short and clear of switching nets |
 
-layout/channel.py draws the channel macro. It places the seven analog cells from their own GDS and the kit's sg13g2_dfrbpq_1 from the kit's standard-cell GDS, wires them with straight Metal4 and Metal5 over the cells, and writes the macro's LEF abstract (build/layout/channel.lef) beside its GDS. The bias sits at the bottom edge, so bias_shared placed below the macro meets its Metal2 gate lines at the same x. The integrator is above the bias with its capacitors low, and a column on the right holds iref_p and iref_n, the comparator with the flip-flop beside its output, and switch_pair, mirrored so that SUM leaves towards the integrator and D towards the logic edge. R_ISO sits between the integrator and switch_pair on the SUM track.
+layout/channel.py draws the channel macro. It places the seven analog cells from their own GDS and the kit's sg13g2_dfrbpq_1 from the kit's standard-cell GDS, wires them with straight Metal4 and Metal5 over the cells, and writes the macro's LEF abstract (build/layout/channel.lef) beside its GDS. The bias sits at the bottom edge, so bias_shared placed below the macro meets its Metal2 gate lines at the same x. The integrator is above the bias with its capacitors low, and a column on the right holds the comparator with the flip-flop beside its output, iref_p and iref_n, and switch_pair right above the two mirrors, mirrored so that SUM leaves towards the integrator and D towards the logic edge. R_ISO sits between the integrator and switch_pair on the SUM track.
 
 - SUM is one Metal4 track from switch_pair to the integrator's SUM column, with R_ISO on it. Only quiet lines cross it, on Metal5, and it runs nowhere near CLK, D, CMP, the switch gate lines or the flip-flop.
 - OUT leaves the integrator at its top and reaches the comparator's input from the left, away from CMP, D and the flip-flop.
+- SINK and SOURCE run about 25 µm from the mirrors' top edges into switch_pair. With the mirrors at the bottom of the column, as first drawn, they ran some 120 µm and the steered charge per pulse rose from 0.17 to 1.13 fC (doc/failures.md).
 - The gate lines and the bias outputs IOTA, ICMP and IFEED run in the gap between the integrator and the right column, clear of every switching net.
 
 The coupling bench (ostium/coupling.py) sums the extracted capacitance from each switching net to SUM and to OUT, and signoff/channel.toml holds both totals to 1 fF beside the power row.

@@ -29,25 +29,25 @@ The channel is drawn whole as one macro (layout/channel.py), which holds bias, R
 
 ![channel macro](figures/channel.png)
 
-The macro is 188.0 × 171.5 µm (32,386 µm²), and bias_shared beside it 9,352 µm², 41,738 µm² in all against a budget of 50,000 µm². bias_shared is placed below the macro's bottom edge, where its Metal2 gate lines meet the macro's at the same x. Its abstract (build/layout/channel.lef, written by the same script) has every pin below on the layer given, and obstructions over the whole macro from Metal1 to TopMetal1. xschem/channel.sym is its symbol, with the pins of blocks/channel.spice in the same order.
+The macro is 191.5 × 171.5 µm (32,988 µm² as signoff measures its layout), and bias_shared beside it 9,352 µm², 42,340 µm² in all against a budget of 50,000 µm² (`signoff run signoff/channel.toml`). bias_shared is placed below the macro's bottom edge, where its Metal2 gate lines meet the macro's at the same x. Its abstract (build/layout/channel.lef, written by the same script) has every pin below on the layer given, and obstructions over the whole macro from Metal1 to TopMetal1. xschem/channel.sym is its symbol, with the pins of blocks/channel.spice in the same order.
 
 | pin | edge | layer | centre (µm) | use |
 |---|---|---|---|---|
-| VDDA | top, whole width | Metal4 | 94.00, 170.25 | analog supply |
-| VSS | bottom, whole width | Metal4 | 94.00, 1.25 | ground for both domains |
-| VDDD | right | Metal4 | 187.50, 75.00 | flip-flop, level shifter, last comparator inverter |
+| VDDA | top, whole width | Metal4 | 95.75, 170.25 | analog supply |
+| VSS | bottom, whole width | Metal4 | 95.75, 1.25 | ground for both domains |
+| VDDD | right | Metal4 | 191.00, 14.00 | flip-flop, level shifter, last comparator inverter |
 | GPB | bottom | Metal2 | 94.18, 0.50 | PMOS diode gate from bias_shared |
 | GB | bottom | Metal2 | 100.78, 0.50 | NMOS diode gate from bias_shared |
 | VCP | bottom | Metal2 | 101.38, 0.50 | PMOS cascode gate from bias_shared |
 | VCN | bottom | Metal2 | 101.98, 0.50 | NMOS cascode gate, IBIAS of bias_shared |
 | VINT | bottom | Metal5 | 123.50, 0.50 | electrode potential |
 | WE | top | Metal5 | 112.50, 171.00 | working electrode |
-| CLK | right | Metal2 | 187.50, 63.50 | clock |
-| D | right | Metal4 | 187.50, 68.60 | decision, to the window counter |
+| CLK | right | Metal2 | 191.00, 4.80 | clock |
+| D | right | Metal4 | 191.00, 8.60 | decision, to the window counter |
 | OUT | left | Metal4 | 0.50, 161.00 | integrator output, joined to FB one level up |
 | FB | left | Metal4 | 0.50, 61.30 | lower plate of Cint |
 
-SUM is one Metal4 track from switch_pair to the integrator, with R_ISO on it, and only quiet lines cross it. OUT reaches the comparator away from CMP, D and the flip-flop, and the gate lines and bias outputs run in a gap of their own between the integrator and the right column. The coupling bench of signoff/channel.toml (ostium/coupling.py) sums the extracted capacitance from every switching net (CLK, D, CMP, the switch gate lines and level shifter, and the flip-flop's and comparator's switching nodes) to SUM and to OUT:
+The bias lies along the bottom edge and the integrator above it, with its capacitors low. A column on the right holds the comparator with the flip-flop beside its output at the bottom, iref_p and iref_n above it, and switch_pair right above the two mirrors, so that SINK and SOURCE run about 25 µm and carry 6.0 and 5.3 fF. Part of the charge on them reaches SUM each time the steered current switches, so their length sets part of the steered charge per pulse (doc/failures.md). SUM is one Metal4 track from switch_pair to the integrator, with R_ISO on it, and only quiet lines cross it. OUT runs down beside the integrator and reaches the comparator's input from the left, away from CMP, D, the flip-flop and the reference outputs, and the gate lines and bias outputs run in a gap of their own between the integrator and the right column. The coupling bench of signoff/channel.toml (ostium/coupling.py) sums the extracted capacitance from every switching net (CLK, D, CMP, the switch gate lines and level shifter, and the flip-flop's and comparator's switching nodes) to SUM and to OUT:
 
 | victim | coupling | largest part |
 |---|---|---|
@@ -125,12 +125,12 @@ which is 35 mV/ms at ±300 nA with 5 nF. D holds its level meanwhile. After the 
 | largest move of WE from VINT, tt (mV) | 13.0 | 33.5 | 145.3 (model 145.4) |
 | highest / lowest SUM, tt (V) | | | 1.633 / 1.367 (model 1.633 / 1.367) |
 | cycles from the return to the first change of D, tt | | 414 to 422 | 2279 to 2288 (model 2285 to 2292) |
-| first window after the return, against the current R_ISO delivered in it (nA) | 0.04 to 0.39 | 0.12 to 0.45 | 0.09 to 0.45 |
-| first window after the return, against the base current (nA) | 10.8 to 35.9 | 16.8 to 25.6 | 16.9 to 19.3 (model 16.6 to 17.7) |
+| first window after the return, against the current R_ISO delivered in it (nA) | 0.06 to 0.27 | 0.12 to 0.45 | 0.09 to 0.45 |
+| first window after the return, against the base current (nA) | 9.4 to 35.1 | 16.8 to 25.6 | 16.9 to 19.3 (model 16.6 to 17.7) |
 | whole conversion opening 3 / 4 / 5 R_ISO·C_sensor after that change, against the base current, tt (nA) | | | model 0.12 / 0.02 to 0.05 / 0.01 |
 | charge balance from the last rising edge of D before the step to the close of that window, against the mean applied input (nA) | see results, row overload_span | | 0.03 to 0.05 |
 
-The ±150 nA figures are from CI's run at every corner (README.md), the ±300 nA, 200-cycle figures from `make overload300` at tt and ss_cold, and the 1000-cycle figures from `make overload_long` at tt (the transistor loop with the five core cells extracted, and the model beside it). The whole-span charge balance holds the applied input within 0.05 nA in every run, so no charge is lost while OUT is at its rail.
+The ±150 nA figures are from CI's run at every corner on the macro's extraction (README.md), the ±300 nA, 200-cycle figures from `make overload300` at tt and ss_cold, and the 1000-cycle figures from `make overload_long` at tt (the transistor loop with the five core cells extracted, and the model beside it); those two targets ran before the macro was drawn. The whole-span charge balance holds the applied input within 0.08 nA in every run, so no charge is lost while OUT is at its rail.
 
 An over-range report comes after 4095 cycles without a closing edge, 16.4 ms. The model held ±200 nA that long from a settled start at every corner and at both ends of the VINT range (`make overload_long`). The electrode then sits about 250 mV from VINT, and SUM moves at most 240 mV. Its nearest approach to forward-biasing a junction of the output cascodes' drains, taken at 0.5 V of forward bias, is 1.27 V away, at ss_cold, +200 nA and VINT 2.0 V (SUM 2.234 V against VDDA 3.0 V), so no charge leaks there.
 
@@ -142,46 +142,47 @@ The counter (rtl/window_counter.sv) has 59 flip-flops and routes to a 132 × 132
 
 ## Results
 
-Each figure says where it comes from: **x** is the extracted layout of the drawn cells, **s** the top level's schematic with estimated wire loads between the cells, **m** the loop model with its parameters measured by the block benches at the same corner, and **e** an estimate from `.noise`. Unless a row says otherwise, the figures are from the sign-off run of the converter's configuration (`signoff run signoff/ostium.toml`) in the clean-clone CI run described in README.md, at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). Mismatch figures are mean ± 3σ of 30 fixed-seed samples.
+Each figure says where it comes from: **M** is the channel macro's flat extraction beside bias_shared's extraction, **x** the extracted layout of a cell on its own, **m** the loop model with its parameters measured by the block benches on the macro at the same corner, and **e** an estimate from `.noise`. Unless a row says otherwise, the figures are from the sign-off run of the converter's configuration (`signoff run signoff/ostium.toml`) in the clean-clone CI run described in README.md, at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, −40 C, passives wcs, VDDD 1.08 V) and ff_hot (ff, 3.6 V, 85 C, passives bcs, VDDD 1.32 V). Mismatch figures are mean ± 3σ of 30 fixed-seed samples. Rows marked with a make target ran on an earlier netlist, as doc/review_runs.md states.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| conversion error, \|rebuilt − applied\| | 256-cycle window at −80, 0 and +80 nA, three corners | 0.00 | 0.11 | 0.77 | nA | x+s | conv |
-| conversion error, whole conversion | 2048 cycles at +50 nA, tt | | 0.01 | | nA | x+s | conv_full |
-| conversion offset | 30 samples at tt, mean ± 3σ | −0.52 | +0.02 | +0.57 | nA | m | spread |
-| conversion gain error | 30 samples at tt, mean ± 3σ | −0.94 | −0.03 | +0.87 | % | m | spread |
-| INL | ±100 nA, mean of 16 conversions at 101 inputs, with the charge per pulse, three corners | 0.0067 | 0.0084 | 0.0096 | nA | m | model |
-| model against transistors | same state and window, −80, 0 and +80 nA, tt | 0.00 | 0.00 | 0.17 | nA | m, x+s | agreement |
-| changes of D, model against transistors | the same windows, model without input noise | 0.0 | 8.2 at 0 nA | 8.2 | % | m, x+s | agreement |
+| conversion error, \|rebuilt − applied\| | 256-cycle window at −80, 0 and +80 nA, three corners | 0.00 | 0.11 | 0.77 | nA | M | conv |
+| conversion error, whole conversion | 2048 cycles at +50 nA, tt | | 0.05 | | nA | M | conv_full |
+| conversion offset | 30 samples at tt, mean ± 3σ | −0.49 | +0.02 | +0.52 | nA | m | spread |
+| conversion gain error | 30 samples at tt, mean ± 3σ | −1.20 | −0.04 | +1.11 | % | m | spread |
+| INL | ±100 nA, mean of 16 conversions at 101 inputs, with the charge per pulse, three corners | 0.0063 | 0.0084 | 0.0088 | nA | m | model |
+| model against transistors | same state and window, −80, 0 and +80 nA, tt | 0.00 | 0.00 | 0.17 | nA | m, M | agreement |
+| changes of D, model against transistors | the same windows, model without input noise | 0.0 | 0.0 | 0.0 | % | m, M | agreement |
 | conversion offset on the transistor loop | charge balance, 10 samples at tt, mean ± 3σ | −0.36 | −0.04 | +0.28 | nA | x+s | make loopspread |
 | conversion gain error on the transistor loop | the same samples at 0 and +80 nA, mean ± 3σ | −1.24 | −0.00 | +1.24 | % | x+s | make loopspread |
 | conversion error at both ends of the VINT range | VINT 1.1 and 2.0 V, −80 and +80 nA, three corners | 0.02 | 0.11 | 0.15 | nA | x+s | make vint |
-| first window after an overload, against the current R_ISO delivered | 200 cycles at ±150 nA, back to ±50 nA, three corners | 0.04 | 0.16 | 0.39 | nA | x+s | overload |
-| the same window against the base current | sensor network's settling included | 10.8 | 25.6 | 35.9 | nA | x+s | overload |
-| largest move of WE from VINT in that overload | three corners | 9.4 | 13.0 | 17.0 | mV | x+s | overload |
-| charge balance over the whole overload, against the mean applied input | from the last rising edge of D before the step to the close of the first window after the return, three corners | 0.02 | 0.03 | 0.07 | nA | x+s | overload |
-| hysteresis Δ | three corners | 91.1 | 109.4 | 122.7 | mV | x | cmp |
-| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | 78.9 | | 133.5 | mV | x | cmp |
-| comparator decision delay | 20 mV overdrive, three corners | 371 | 384 | 387 | ns | x | cmp |
-| comparator kickback per decision | into the integrator output, tt | −1.49 | | +0.94 | fC | x | cmp |
-| OTA DC gain | three corners | 88.8 | 89.0 | 89.1 | dB | x | ota |
-| loop phase margin | sensor network and comparator load, three corners | 81.7 | 89.8 | 105.0 | deg | x+s | ota |
-| mid-band loop gain gm·R_ISO | three corners | 6.2 | 11.4 | 16.7 | dB | x+s | ota |
-| reference imbalance I+ − I− | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.14 | | +1.25 | nA | x+s | iref |
-| Iref against IBIAS/8 | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.02 | | +0.95 | % | x+s | iref |
-| steered charge error per pulse | pulses of 1 to 8 cycles, three corners | 0.08 | 0.17 | 0.41 | fC | x+s | pulse |
-| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −7.6 | | +7.2 | mV | x | ota |
-| input current noise, estimate | 61 Hz bandwidth of a 2048-cycle conversion, tt | | 8.3 | | pA rms | e, x+s | noise |
-| analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | x+s | power |
-| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 369 | 709 at 0 nA | 709 | | m | make plots |
-| the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1995 at 0 nA | 1995 | | m | make plots |
-| electrode move through a reset | RSTN low for 1 ms in mid-window at +80 nA, from its fall to the close of the next window, tt | | 0.06 | | mV | x+s, RTL | conv_rstn |
-| error of the first window after that reset | 256-cycle window, same run | | 0.11 | | nA | x+s, RTL | conv_rstn |
+| first window after an overload, against the current R_ISO delivered | 200 cycles at ±150 nA, back to ±50 nA, three corners | 0.06 | 0.27 | 0.27 | nA | M | overload |
+| the same window against the base current | sensor network's settling included | 9.4 | 25.6 | 35.1 | nA | M | overload |
+| largest move of WE from VINT in that overload | three corners | 9.4 | 13.0 | 17.0 | mV | M | overload |
+| charge balance over the whole overload, against the mean applied input | from the last rising edge of D before the step to the close of the first window after the return, three corners | 0.02 | 0.04 | 0.08 | nA | M | overload |
+| hysteresis Δ | three corners | 91.1 | 109.4 | 122.8 | mV | M | cmp |
+| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | 76.8 | | 136.6 | mV | M | cmp |
+| comparator decision delay | 20 mV overdrive, three corners | 372 | 385 | 387 | ns | M | cmp |
+| comparator kickback per decision | into OUT, tt | −0.31 | | +0.29 | fC | M | cmp |
+| OTA DC gain | three corners | 88.8 | 89.0 | 89.1 | dB | M | ota |
+| loop phase margin | sensor network and comparator load, three corners | 81.3 | 89.5 | 104.7 | deg | M | ota |
+| mid-band loop gain gm·R_ISO | three corners | 6.3 | 11.5 | 16.8 | dB | M | ota |
+| reference imbalance I+ − I− | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.06 | | +1.13 | nA | M | iref |
+| Iref against IBIAS/8 | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.30 | | +1.24 | % | M | iref |
+| steered charge error per pulse | pulses of 1 to 8 cycles, three corners | 0.32 | 0.42 | 0.63 | fC | M | pulse |
+| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −5.8 | | +4.8 | mV | M | ota |
+| input current noise, estimate | 61 Hz bandwidth of a 2048-cycle conversion, tt | | 8.3 | | pA rms | e, M | noise |
+| analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | M | power |
+| coupling from switching nets to SUM / OUT | extraction of the macro | | 1.24 / 154 | | aF | M | coupling (signoff/channel.toml) |
+| changes of D in a 2048-cycle window | −80, −40, 0, +40, +80 nA, tt | 369 | 711 at 0 nA | 711 | | m | make plots |
+| the same, plain first-order loop | same inputs and parameters, Δ = 0 | 737 | 1915 at 0 nA | 1915 | | m | make plots |
+| electrode move through a reset | RSTN low for 1 ms in mid-window at +80 nA, from its fall to the close of the next window, tt | | 0.06 | | mV | M, RTL | conv_rstn |
+| error of the first window after that reset | 256-cycle window, same run | | 0.11 | | nA | M, RTL | conv_rstn |
 | window counter setup slack | slow and fast, 5 % derate | 1900.04 | | 1900.10 | ns | routed | flow |
 | window counter hold slack | slow and fast, 5 % derate | 0.11 | | 0.27 | ns | routed | flow |
 | window counter area | 428 cells, 59 flip-flops | | 132 × 132 | | µm | routed | flow |
 
-The typical column is the tt figure. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.8 times less often than a plain first-order loop at 0 nA and 2.0 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
+The typical column is the tt figure. In the rows marked x+s the cells were extracted one by one and joined by estimated wire loads, the netlist before the macro was drawn. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.7 times less often than a plain first-order loop at 0 nA and 2.0 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
 
 The window error of a single conversion stays within one integrator step over the window, (Iref + |Iin|)·Tclk over N cycles, which is up to 0.11 nA in a 2048-cycle conversion and 0.88 nA in the 256-cycle windows of the conv bench.
 
@@ -191,11 +192,11 @@ The window error of a single conversion stays within one integrator step over th
 
 ![transfer error and INL](figures/transfer.png)
 
-Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions, from the model bench that `make plots` runs at tt (INL 0.0084 nA, gain error −0.031 %, offset −0.011 nA, the same as the tt figures of CI's model run). The model holds the measured references, comparator, OTA, passives, noise and the net charge of each steered pulse. At −0.11 to −0.41 fC a pulse the charge bows the transfer by 3 to 9 pA and moves the offset by −2 to −15 pA over the corners (doc/review_runs.md), far below the 0.03 nA that review R10's hand figure gave for 0.41 fC.
+Transfer error and INL of the model at tt, each point the mean of 16 consecutive conversions, from the model bench that `make plots` runs at tt (INL 0.0084 nA, gain error −0.031 %, offset −0.013 nA, the same INL as the tt figure of CI's model run). The model holds the measured references, comparator, OTA, passives, noise and the net charge of each steered pulse. At −0.11 to −0.41 fC a pulse, on the cells extracted one by one, the charge bowed the transfer by 3 to 9 pA and moved the offset by −2 to −15 pA over the corners (doc/review_runs.md), far below the 0.03 nA that review R10's hand figure gave for 0.41 fC. On the macro a pulse carries up to 0.63 fC, and CI's model rows keep an INL of at most 0.0088 nA.
 
 ![D, OUT and SUM over twelve cycles](figures/loop.png)
 
-D, OUT − VINT and SUM − VINT over twelve cycles of the loop at 0 nA, tt, with the drawn blocks extracted. OUT − VINT ramps while D holds and turns at the first rising CLK edge after it has crossed a trip point at about ±Δ, so its swing exceeds ±Δ by up to one cycle's ramp. SUM steps between about +2.6 and −2.6 mV as the reference current reverses.
+D, OUT − VINT and SUM − VINT over twelve cycles of the loop at 0 nA, tt, on the macro's extraction. OUT − VINT ramps while D holds and turns at the first rising CLK edge after it has crossed a trip point at about ±Δ, so its swing exceeds ±Δ by up to one cycle's ramp. SUM steps between about +2.6 and −2.6 mV as the reference current reverses.
 
 ![noise spectrum](figures/noise.png)
 

@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Macro supply landings on diffusion.** The first channel layout dropped the bias's VDDA via stacks at points that the cell's Metal1 did not cover, so they landed over the feed row's diffusion and joined nothing. LVS then found the feed row's well and sources on a net of their own (`signoff extract signoff/channel.toml channel`). The stacks now sit on the cell's VDDA strip at its left edge. The same run found the IFEED and GP landings beside the comb-shaped GN and GP tracks of iref_n and iref_p, which now land on the combs' teeth.
 - **Thick-oxide space between iref_p and iref_n.** Abutting the two mirror cells at 0.32 um left their ThickGateOx regions closer than 0.86 um (TGO.e). iref_p moved 1 um to the left.
-- **Long SINK and SOURCE routes.** In the first floorplan iref_n and iref_p sat at the bottom of the right column, about 80 um below switch_pair, and their outputs ran some 120 um each (19 and 12 fF). Every switching of the steered current then moved about 1 fC into SUM, and pulse_charge rose from 0.17 to 1.13 fC at tt (`signoff sim signoff/ostium.toml pulse --corner tt`); with those two nets' capacitors taken out of the extraction it read 0.23 fC. The two mirrors now sit right below switch_pair with their outputs at their top edges, and the comparator with the flip-flop at the bottom of the column, so SINK and SOURCE carry 6.0 and 5.3 fF.
+- **Long SINK and SOURCE routes.** In the first floorplan iref_n and iref_p sat at the bottom of the right column, about 80 um below switch_pair, and their outputs ran some 120 um each (19 and 12 fF). The charge on these two nodes changes each time the steered current switches, and part of it reaches SUM, so pulse_charge rose from 0.17 to 1.13 fC at tt (`signoff sim signoff/ostium.toml pulse --corner tt`). The two mirrors now sit right below switch_pair with their outputs at their top edges, and the comparator with the flip-flop at the bottom of the column, so SINK and SOURCE carry 6.0 and 5.3 fF. OUT first ran down the gap beside SOURCE (0.63 fF between them), which put part of OUT's steps in the pulse bench into SUM. OUT now runs down beside the integrator, and the same bench gives 0.42 fC.
 - **Separate units merged into one device.** Merging parallel fingers by their nets alone made the bias's four feed units one device of 10 um, which would take one mismatch draw where the schematic gives four, and the comparator's input and load units likewise. ostium/merge.py now reads the schematic and deals the fingers out to as many devices as the schematic has separate instances, so the macro keeps 140 devices.
 
 ## Whole loop
@@ -70,7 +70,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Plain runs counted as samples.** The first ostium/loopspread.py took every run whose header named a seed as a mismatch sample, but signoff writes a seed into the plain runs' headers too, so `python3 -m ostium.loopspread build/sim/loopspread/spec/conv` stopped with "seed 1: two runs at 0 nA". It now takes only runs whose header loads the kit's mismatch libraries, and a test holds a plain run with a seed.
 
-- **Block benches on the macro.** Moving the block benches onto the macro met these. The open-loop OTA carried the steered Iref through the ota bench's DC inductor, which read the offset as -3.22 mV, so the gain copies close their DC path through a unity-gain buffer into SUM. With OUT at VINT the loop copy's comparator latch settled halfway between its states at ss_cold, so that copy holds OUT 0.2 V below VINT at every corner. The operating points of the macro fell back to gmin steps from guesses on the gate lines alone (50 s a run at tt, up to 210 s at ss_cold), because the kit's OSDI devices have no voltage limiting, so every deck now guesses the inner nets too. The comparator bench read the OTA's steady 0.25 uA into OUT's source as kickback until it took its window after each step and subtracted that current. The steering delay read 4.5 ns long with SUM held through 1 kOhm, and the swing limit read 54.6 mV instead of 41.8 mV with the overdrive applied through R_ISO, so passives holds SUM with an ideal source by its inner name. The pulse bench stopped with "timestep too small" as the comparator regenerated, and takes the comparator bench's charge tolerance. In the iref bench the nodesets on the flip-flop's slave were lost in gmin stepping and Q fought the D source, so D is held by that source alone.
+- **Block benches on the macro.** Moving the block benches onto the macro met these, each while the decks were developed against the channel's schematic. The open-loop OTA carried the steered Iref through the ota bench's DC inductor, which moved the offset by millivolts, so the gain copies close their DC path through a unity-gain buffer into SUM. With OUT at VINT the loop copy's comparator latch settled halfway between its states at ss_cold, so that copy holds OUT 0.2 V below VINT at every corner. The macro's operating points fell back to slow gmin steps from guesses on the gate lines alone, because the kit's OSDI devices have no voltage limiting, so every deck now guesses the inner nets too. The comparator bench read the OTA's steady current into OUT's source as kickback until it took its window after each step and subtracted that current. The steering delay read long with SUM held through 1 kOhm, and the swing limit read high with the overdrive applied through R_ISO, so passives holds SUM with an ideal source by its inner name. The pulse bench stopped with "timestep too small" as the comparator regenerated, and takes the comparator bench's charge tolerance. In the iref bench the nodesets on the flip-flop's slave were lost in gmin stepping and Q fought the D source, so D is held by that source alone.
 
 ## Overload
 

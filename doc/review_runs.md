@@ -414,3 +414,9 @@ With the decks changed, `signoff sim signoff/ostium.toml iref pulse noise --corn
 Every run ended with no stray change of D and no flip rerun (one restart at tt, +80 nA and 1.1 V), at 37 to 48 cycles a minute. The largest error is 0.153 nA, at ss_cold, -80 nA and 2.0 V, in a window of 262 cycles.
 
 With the ostium/transient.py of 45f8dce both runs at tt and 2.0 V stopped before the loop: the second operating point of the equilibrium deck (after `alterparam cancel`) failed every gmin and source step, and the transient op left SUM at 2.0151 V with -494 nA in the OTA (-80 nA) and at 0.4897 V with +258 nA (+80 nA), which the script refuses. A copy of that deck with `gmin=1e-15` converged without a stepping failure to SUM = 1.99996 V with -3.5e-5 nA left in both runs, and 647a29c gives the equilibrium deck that gmin. The tt figures at 2.0 V (marked gmin) come from `signoff sim signoff/ostium.toml conv --corner tt --at vint=2.0 --at iin=-80n,80n -j 2` with 647a29c, no restart at either input.
+
+## Channel macro
+
+Since the channel is drawn whole, every converter bench of CI runs on the macro's flat extraction, and the README's figures are from that netlist. The review targets below were not run again on it, and their figures in this file and in the datasheet stand on the netlist named with each: `make vint`, `make crossings`, `make loopspread`, `make iref300`, `make overload300`, `make overload_long` and `make leadin`. `make headroom` reads the schematic by design. The block decks now guess the operating points of the macro's inner nets from fits over tt, ss_cold and ff_hot, so at the crossings' corners some operating points will fall back to gmin steps, which costs time and not accuracy.
+
+The steered charge per pulse is the row that the floorplan moved most. With iref_n and iref_p at the bottom of the right column and their outputs routed some 120 µm to switch_pair, `signoff sim signoff/ostium.toml pulse --corner tt` gave 1.13 fC. With the mirrors right below switch_pair it gave 0.88 fC, and with OUT moved away from SOURCE 0.42 fC, the figure of CI's run at tt. On the cells extracted one by one it was 0.17 fC with the old deck, which drove D directly (the clean-clone run of cc4c6d2).
