@@ -32,10 +32,10 @@ No limit of the specification was eased.
      - D counts +1 high and -1 low, so the sum is 2*n1 - N.
      - tests/test_reconstruct.py (patterns 1100, 11110, 00001, sign-swapped, empty, truncated, garbled)
    * - R4
-     - Below -125 nA D stays low, no window opens and the 4095-cycle close never runs.
+     - Below -Iref D stays low, no window opens and the 4095-cycle close never runs.
      - out of range, no flag
      - The counter counts cycles since its window opened, or since reset or the last over-range when none is open, and reports over-range with D's level after 4095 cycles without a closing edge.
-     - bench logic (cases with D held low and held high for 5000 cycles, edges one cycle before and after the count runs out, model inputs of -140 and +131 nA), row logic_bench; bench model (inputs beyond +-125 nA give over-range with D's sign and no window)
+     - bench logic (cases with D held low and held high for 5000 cycles, edges one cycle before and after the count runs out, model inputs of -140 and +131 nA), row logic_bench; bench model (inputs of +-130, +-150 and +-200 nA give over-range with D's sign and no window)
    * - R5
      - A reset decision flip-flop saturates the integrator and drags the electrode for about 46 ms.
      - breaks electrode hold
@@ -138,6 +138,11 @@ The runs named below are recorded in doc/review_runs.md, and the figures of CI's
      - CI time
      - The converter's run gets ten slots, so the whole conversion starts with the first runs; its bench's time limit is 40 minutes times the patience of 3.
      - Makefile (OSTIUM_SLOTS); the clean-clone CI time in README.md
+   * - S7
+     - The datasheet put over-range exactly beyond +-125 nA, not at the steered Iref, and held the electrode throughout, even with supplies out of range.
+     - misleads a host
+     - Both stated as the circuit behaves.
+     - datasheet, Operating conditions, Overload and recovery
 
 Review of the channel's limits
 ------------------------------
@@ -220,4 +225,4 @@ Five faults were shown; the macro answers A3 and A5, and A1, A2 and A4 belong to
      - The macro's budget counted the bias as gate area; drawn at the mirror arrays' pitch the bias alone takes about 13,500 um2.
      - costs margin
      - The bias was drawn first and the floorplan set from it; the integrator's bias legs were not shrunk.
-     - channel.area_um2 in signoff/channel.toml (32,386 um2, with bias_shared 41,738 um2 against 50,000 um2)
+     - channel.area_um2 in signoff/channel.toml (32,988 um2, with bias_shared 42,340 um2 against 50,000 um2)

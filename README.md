@@ -2,7 +2,7 @@
 
 ostium is one channel of a current-input, first-order sigma-delta converter for amperometric gas sensors, on IHP SG13G2. It digitises ±100 nA to 10 bits in an 8.2 ms conversion of 2048 cycles at 250 kHz, from an analog supply of 3.0 to 3.6 V and a logic supply of 1.08 to 1.32 V, over -40 to 85 C.
 
-The comparator has hysteresis. It decides D(n) = sign(U(n-1) + D(n-1)·Δ) with Δ about 100 mV, so the two 125 nA reference sources switch only when the integrator leaves its band around the electrode potential, which cuts switching activity and kickback into the electrode. The hysteretic algorithm is the one of "A Multi-channel Femtoampere-sensitivity Conductometric Array for Biosensing Applications" (Gore et al., sections III and IV), and the current-input loop that holds the working electrode at a set potential follows "CMOS Electro-Chemical DNA-Detection Array with On-Chip ADC" (Heer et al.). The working electrode reaches the loop only through a 100 kΩ resistor and never sees a switched node. The integrator is never reset.
+The comparator has hysteresis. It decides D(n) = sign(U(n-1) + D(n-1)·Δ) with Δ about 100 mV, so the two 125 nA reference sources switch only when the integrator leaves its band around the electrode potential, which cuts switching activity and kickback into the electrode. The hysteretic algorithm is the one of "A Multi-channel Femtoampere-sensitivity Conductometric Array for Biosensing Applications" (Gore et al., sections III and IV), and the current-input loop follows "CMOS Electro-Chemical DNA-Detection Array with On-Chip ADC" (Heer et al.). The loop holds the working electrode at a set potential while its supplies are within their ranges, so the sensor never sees a switched node, and the electrode reaches the loop only through a 100 kΩ resistor. The integrator is never reset.
 
 A conversion opens on a rising edge of D, runs at least N cycles and closes before the next rising edge. With D counted +1 high and -1 low, the input current is Iref·ΣD/N.
 
@@ -129,7 +129,7 @@ The datasheet is doc/datasheet.md.
 
 ## Model and logic
 
-The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents switched a steering delay after the CLK edge, the load at OUT, OUT's swing limits, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. With OUT at a limit the OTA no longer moves it, so SUM runs away until R_ISO carries Iref and the electrode drifts with the rest of the input. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse, benches/model/passives.sp for R_ISO, OUT's load and swing, the OTA's even-order term, the comparator's delay on a ramp and the steering delay, and benches/model/capacitances.sp for Cint and the capacitance at SUM on the macro), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs beyond ±125 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. Its model side runs without input noise, as the transistor transient has none. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
+The loop model (ostium/model.py) steps the loop one clock cycle at a time with three node equations for WE, SUM and OUT, solved exactly over each part of a cycle, the comparator's two trip points and its delay on OUT's ramp, I+ and I− as separate currents switched a steering delay after the CLK edge, the load at OUT, OUT's swing limits, the OTA's offset with its even-order term at the loop's SUM swing, the net charge of each steered pulse, and a seeded input noise sized from the noise bench. With OUT at a limit the OTA no longer moves it, so SUM runs away until R_ISO carries Iref and the electrode drifts with the rest of the input. Its `model` bench measures every parameter at the corner in hand by running the project's own block decks on the same netlist (iref, cmp, ota, noise, pulse, benches/model/passives.sp for R_ISO, OUT's load and swing, the OTA's even-order term, the comparator's delay on a ramp and the steering delay, and benches/model/capacitances.sp for Cint and the capacitance at SUM on the macro), then prints the INL from the mean of 16 conversions at 101 inputs and checks that inputs of ±130, ±150 and ±200 nA report over-range. The `agreement` bench runs the transistor loop, starts the model from the transistors' integrator and electrode state at the window's opening, and compares the two rebuilt currents and the two counts of changes of D in the window. Its model side runs without input noise, as the transistor transient has none. The `spread` bench gives the conversion's offset and gain error under mismatch, without the pulse bench, whose charge moves the offset by 2 to 15 pA.
 
 The `logic` bench drives the window counter in Icarus with the model's D records for constant inputs, over-range cases and a reset in mid-conversion, and compares every report with the window rules of ostium/reconstruct.py, which the model and the reconstruction share. It also counts unknown outputs after reset. The `conv_rstn` bench (ostium/reset.py) runs the transistor loop at +80 nA and then drives the counter's RTL in Icarus with that run's D and RSTN low for 1 ms in mid-window. RSTN reaches only the counter and the counter only listens to D, so the two runs in sequence are the run of the whole channel. It prints how far WE moves from RSTN's fall to the close of the next window, and that window's current. The `flow` bench runs flow/run.sh, which takes the counter through the stock OpenROAD flow with its slow and fast corners and checks the result's DRC and timing at each corner with a 5 % derate.
 

@@ -1,6 +1,6 @@
 # ostium datasheet
 
-ostium is one channel of a current-input, first-order sigma-delta converter with a hysteretic comparator, for amperometric gas sensors on IHP SG13G2. It converts ±100 nA to 10 bits in 8.2 ms (2048 cycles at 250 kHz) and holds the working electrode at a set potential throughout, so the sensor never sees a switched node. The channel contains the analog loop and a SystemVerilog window counter. Offsets and gain are untrimmed.
+ostium is one channel of a current-input, first-order sigma-delta converter with a hysteretic comparator, for amperometric gas sensors on IHP SG13G2. It converts ±100 nA to 10 bits in 8.2 ms (2048 cycles at 250 kHz) and holds the working electrode at a set potential while its supplies are within their ranges, so the sensor never sees a switched node. The channel contains the analog loop and a SystemVerilog window counter. Offsets and gain are untrimmed.
 
 The sensor current flows through a 100 kΩ rhigh resistor (R_ISO) into the summing node SUM of an integrator, which holds SUM at VINT. Each cycle, one of two 125 nA reference sources (Iref) removes charge from the 2.5 pF integrating capacitor, a 200 mV step. The comparator decides D(n) = sign(U(n−1) + D(n−1)·Δ) with Δ about 100 mV, so the sources switch only when the integrator output U leaves its band. The hysteretic decision follows "A Multi-channel Femtoampere-sensitivity Conductometric Array for Biosensing Applications" (Gore et al., sections III and IV), and the current-input loop that holds the electrode follows "CMOS Electro-Chemical DNA-Detection Array with On-Chip ADC" (Heer et al.).
 
@@ -90,7 +90,7 @@ The counter outputs change on the falling edge of CLK.
 | sensor capacitance | | 5 | | nF |
 | clock | | 250 | | kHz |
 
-Below −125 nA and above +125 nA the counter reports over-range, with the sign of the input in over_high, and never a window.
+Once |Iin| exceeds the reference current that the channel steers, which is 125 nA within the spread of Iref against IBIAS/8 and scales with IBIAS, the counter reports over-range, with the sign of the input in over_high, and never a window. Near ±125 nA either can occur.
 
 ## Electrode potential range
 
@@ -133,6 +133,8 @@ which is 35 mV/ms at ±300 nA with 5 nF. D holds its level meanwhile. After the 
 The ±150 nA figures are from CI's run at every corner on the macro's extraction (README.md), the ±300 nA, 200-cycle figures from `make overload300` at tt and ss_cold, and the 1000-cycle figures from `make overload_long` at tt (the transistor loop with the five core cells extracted, and the model beside it); those two targets ran before the macro was drawn. The whole-span charge balance holds the applied input within 0.08 nA in every run, so no charge is lost while OUT is at its rail.
 
 An over-range report comes after 4095 cycles without a closing edge, 16.4 ms. The model held ±200 nA that long from a settled start at every corner and at both ends of the VINT range (`make overload_long`). The electrode then sits about 250 mV from VINT, and SUM moves at most 240 mV. Its nearest approach to forward-biasing a junction of the output cascodes' drains, taken at 0.5 V of forward bias, is 1.27 V away, at ss_cold, +200 nA and VINT 2.0 V (SUM 2.234 V against VDDA 3.0 V), so no charge leaks there.
+
+The electrode is not held while VDDA or VDDD is below its range. While VDDA is low the channel draws the sensor's charge through R_ISO, so a slow power-up or a power-down can leave the electrode far from VINT, and a sensor can also start discharged. Once the supplies are within their ranges the loop brings the electrode back at (Iref − |Iin|)/C_sensor, as after an overload, and the first right reading is taken in the same way, four R_ISO·C_sensor after the first change of D.
 
 ## Window counter
 
@@ -204,7 +206,7 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 
 | cell | picture | area (µm²) |
 |---|---|---|
-| channel | the macro above | 32386 |
+| channel | the macro above | 32988 |
 | integrator | ![integrator](figures/integrator.png) | 11321 |
 | iref_n | ![iref_n](figures/iref_n.png) | 1817 |
 | iref_p | ![iref_p](figures/iref_p.png) | 1257 |
@@ -219,6 +221,7 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 - The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - Under mismatch each block bench of the model takes its own draw, so the spread figures of the model come from parameters that are not those of one instance. Ten samples of the transistor loop gave the same offset and gain spread within their sampling error (make loopspread), but CI's spread rows stay on the model, since the loop's samples take about 4 hours of one thread.
 - After any step of the sensor current, an overload included, a window follows the sensor network's settling, R_ISO times the sensor capacitance (0.33 to 0.73 ms with 5 nF). Beyond Iref the electrode drifts once OUT is at its rail, and the first right reading comes four R_ISO·C_sensor after the first change of D that follows the return.
+- The electrode is not held while a supply is below its range. After power-up it returns at (Iref − |Iin|)/C_sensor, and readings are taken as after an overload.
 - The model clips OUT at a fixed swing limit measured with SUM overdriven by 50 mV. The transistors' lower limit moves with the overdrive (0.08 V after 200 cycles at 300 nA, 0.01 V after 1000), which moves neither the electrode's drift nor SUM's excursion, since R_ISO carrying Iref sets both.
 - The reset run is made at tt alone. RSTN reaches only the counter, so the loop in that run is the loop of the conversion rows, which run at every corner.
 - The counter block's DRC leaves out the density rules, which hold for a whole chip after fill.
