@@ -2,7 +2,7 @@
 
 ostium is one channel of a current-input, first-order sigma-delta converter with a hysteretic comparator, for amperometric gas sensors on IHP SG13G2. It converts ±100 nA to 10 bits in 8.2 ms (2048 cycles at 250 kHz) and holds the working electrode at a set potential while its supplies are within their ranges, so the sensor never sees a switched node. The channel contains the analog loop and a SystemVerilog window counter. Offsets and gain are untrimmed.
 
-The sensor current flows through a 100 kΩ rhigh resistor (R_ISO) into the summing node SUM of an integrator, which holds SUM at VINT. Each cycle, one of two 125 nA reference sources (Iref) removes charge from the 2.5 pF integrating capacitor, a 200 mV step. The comparator decides D(n) = sign(U(n−1) + D(n−1)·Δ) with Δ about 100 mV, so the sources switch only when the integrator output U leaves its band. The hysteretic decision follows "A Multi-channel Femtoampere-sensitivity Conductometric Array for Biosensing Applications" (Gore et al., sections III and IV), and the current-input loop that holds the electrode follows "CMOS Electro-Chemical DNA-Detection Array with On-Chip ADC" (Heer et al.).
+The sensor current flows through a 100 kΩ rhigh resistor (R_ISO) into the summing node SUM of an integrator, which holds SUM at VINT. Each cycle, one of two 125 nA reference sources (Iref) removes charge from the 2.5 pF integrating capacitor, a 200 mV step. The comparator decides D(n) = sign(U(n−1) + D(n−1)·Δ) with Δ about 100 mV, so the sources switch only when the integrator output U leaves its band. The hysteretic decision follows "A Multi-channel Femtoampere-sensitivity Conductometric Array for Biosensing Applications" (Gore et al., sections III and IV), and the current-input loop follows "CMOS Electro-Chemical DNA-Detection Array with On-Chip ADC" (Heer et al.).
 
 A conversion opens on a rising edge of D, runs at least 2048 cycles and closes on the next rising edge, which opens the next conversion. With D counted +1 high and −1 low, the input current is
 
