@@ -17,6 +17,16 @@ VIA = 0.19
 N_COLUMNS = (32.3, 64.3)
 P_COLUMNS = (30.3, 60.3)
 
+# SUBSTRATE TIE ROWS
+# A unit is 96.68 um long, so ties at its ends reach neither its middle nor, across the stack, the
+# rows between. A tie row in the middle gap of the NMOS stack puts every part of every unit and
+# dummy within 0.44 + 3 x 4 + 2 x 0.46 + 0.6 + 4 = 17.96 um of a substrate tie (LU.b: 20 um). Its
+# 0.32 um Activ keeps 0.44 um from the units' Activ, so that its pSD keeps 0.41 um from their gates
+# (pSD.j1: 0.40). The two units beside it are both I, so the row stays symmetric about its centroid.
+N_TIES = (2,)
+TIE_GAP = 1.2
+TIE_INSET = 0.44
+
 # GATE LINE TRACKS
 # The same x as in bias_shared, whose top edge this cell's bottom edge abuts. VCP and IBIAS
 # go on to the top edge for the reference sources.
@@ -80,21 +90,28 @@ def stub(length, y, reach):
     box(METAL1, length - 0.23, y - 0.15, reach, y + 0.15)
 
 
-def unit_rows(device, order, length, width, base, columns, gate_y, rail_x, line_right):
+def unit_rows(device, order, length, width, base, columns, gate_y, rail_x, line_right, ties=()):
     """Units stacked with a gate strap in every gap, between two shorted dummies.
 
+    The gaps listed in `ties` (gap k lies below unit k) hold a substrate tie row instead of a
+    strap; the units on either side take their gates from the straps on their other sides.
     Returns the centre of each unit and the heights of the dummies' Metal1 lines.
     """
     pitch = width + GAP
     gate = (0.34, length - 0.34)
     rows = len(order)
-    row_y = [base + (rows - 1 - row) * pitch for row in range(rows)]
+    row_y = [base + (rows - 1 - row) * pitch + (TIE_GAP - GAP) * sum(k >= row for k in ties)
+             for row in range(rows)]
     for y in row_y:
         place(device, 0, y)
 
     gaps = []
-    for upper, lower in zip(row_y, row_y[1:]):
+    for index, (upper, lower) in enumerate(zip(row_y, row_y[1:])):
         gap_bottom = lower + width
+        if index in ties:
+            place(tie_row, 0, gap_bottom + TIE_INSET)
+            box(METAL1, rail_x, gap_bottom + TIE_INSET + 0.03, 0.4, upper - TIE_INSET - 0.03)
+            continue
         box(POLY, gate[0], gap_bottom, gate[1], upper)
         y = (gap_bottom + upper) / 2
         gaps.append(y)
@@ -161,8 +178,9 @@ box(METAL1, feed_x + 1.45, feed_y + 0.85, RIGHT_EDGE, feed_y + 1.15)
 N_BASE = strip_top + 1.7 + 0.7 + 0.55 + 0.23 + N_WIDTH + DUMMY_GAP
 n_gate_y = N_BASE - DUMMY_GAP - N_WIDTH - 1.0
 nmos = layout.create_cell("nmosHV", "SG13_dev", {"w": "4u", "l": "96u", "ng": "1"})
+tie_row = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % N_LENGTH, "l": "%gu" % (TIE_GAP - 2 * TIE_INSET)})
 n_centre, n_lines = unit_rows(nmos, NMOS_ORDER, N_LENGTH, N_WIDTH, N_BASE, N_COLUMNS, n_gate_y,
-                              tap_left + 0.5, CASCODE_X + 2.3)
+                              tap_left + 0.5, CASCODE_X + 2.3, N_TIES)
 box(METAL1, tap_left + 0.5, n_lines[1] - 0.13, 0.23, n_lines[0] + 0.13)
 box(METAL2, N_COLUMNS[0] - TRACK / 2, n_gate_y - 0.15, GB_X + TRACK / 2, n_gate_y + 0.15)
 for centre, name in zip(n_centre, NMOS_ORDER):

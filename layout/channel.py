@@ -175,7 +175,7 @@ vertical(5, VINT_X, 0.0, inp[1])
 pin("VINT", 5, VINT_X - 0.2, 0.0, VINT_X + 0.2, 1.0)
 
 # IOTA
-iota_bias = bias.at(101.3, 44.25)
+iota_bias = bias.at(101.3, 44.99)
 iota_integrator = integrator.at(-2.0, 30.4)
 stack(*iota_bias, 1, 5)
 stack(*iota_integrator, 3, 4, base=(0.15, 0.25))
@@ -184,7 +184,7 @@ corner(IOTA_X, iota_integrator[1])
 horizontal(4, iota_integrator[1], iota_integrator[0], IOTA_X)
 
 # ICMP
-icmp_bias = bias.at(101.8, 39.79)
+icmp_bias = bias.at(101.8, 40.53)
 icmp_comparator = comparator.at(0.5, 27.0)
 stack(*icmp_bias, 1, 4)
 stack(*icmp_comparator, 3, 4, base=(0.15, 0.25))

@@ -152,8 +152,8 @@ Each drawn cell has one KLayout script in layout/ that places the kit's PCells (
 | integrator | input pair as dummy, ABBA three times, dummy, in its own n-well on TAIL; folding sinks, cascodes and PMOS loads side by side; Cint and C_S each one cmim plate with the top plate on SUM |
 | switch_pair | each cascode pair as dummy, output, dump, dummy at one pitch and in one orientation; each switch in line with its cascode and strapped to its source in Metal1, its gate leaving on the other side; the input inverter's PMOS in a VDDD well of its own |
 | comparator | input pair as dummy, A B B A, dummy; the hysteresis load in one row as dummy, cR cL dL dR cL cR, dummy, so each device kind shares its centroid; LEFT and RIGHT tracks at least 1.5 µm apart |
-| bias_shared | the eight diode units and the two reference units in one NMOS row as dummy, D D R D D D D R D D, dummy, so both share the row's centroid; the eight PMOS diode units in one row between dummies; well ties along the rows, since a 90 µm unit is longer than a tie reaches |
-| bias | the four integrator and two comparator units in one NMOS row as dummy, I C I I C I, dummy; the four feed units in one PMOS row between dummies; the gate lines at the same places as in bias_shared, so the two cells abut |
+| bias_shared | the eight diode units and the two reference units in one NMOS row as dummy, D D R \| D D D D \| R D D, dummy, so both share the row's centroid, with a substrate tie row in each marked gap; the eight PMOS diode units in one row between dummies, with well ties along the row above and below; ties at a unit's ends would not reach the middle of a 90 or 96 µm unit |
+| bias | the four integrator and two comparator units in one NMOS row as dummy, I C I \| I C I, dummy, with a substrate tie row in the marked gap; the four feed units in one PMOS row between dummies; the gate lines at the same places as in bias_shared, so the two cells abut |
 | riso | the four bars side by side at one pitch, with a bar at each end shorted to VSS as a dummy, so the outer bars etch like the inner ones |
 | channel | none of its own: the cells keep their matching, and the floorplan below keeps SUM, OUT, SINK and SOURCE short and clear of switching nets |
 

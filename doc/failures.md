@@ -39,6 +39,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Gate lines beside the switch drain straps.** In the first switch_pair layout each NMOS switch's gate line ran for about 8 um beside its own Metal1 strap to the cascode, 1.1 to 1.2 fF of gate-to-drain coupling, and the SINK and SOURCE tracks ran beside the dhigh and dlow tracks. Every pulse then carried about -0.4 fC, so pulse_charge was 0.418, 0.551 and 0.262 fC at tt, ss_cold and ff_hot (`signoff run signoff/switch_pair.toml`). Removing couplings from the extracted netlist one group at a time put the strap couplings first. Each switch's gate now leaves on the side away from its strap and the SINK and SOURCE tracks moved, and the row gives 0.21, 0.431 and 0.119 fC.
 - **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on the kit's preprocessed SVaricap module in the temporary folder, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
 - **Well ties too far from a long PMOS unit.** The bias cells' PMOS units are 90 um long, and the kit's DRC wants every part of a PMOS device within 20 um of a well tie. Ties at the row ends, as iref_p has them, would leave most of each unit out of reach. The ties in bias_shared and bias run along the rows, above and below the PMOS row, and the farthest dummy edge is 18.5 um from one.
+- **Substrate ties too far from the long NMOS units.** The bias cells' NMOS units are 96.68 um long, stacked six and ten high between dummies, and had substrate ties only at the row ends and beside the cascodes. That left the middle of every unit and dummy more than 20 um from a substrate tie (LU.b). The kit's KLayout deck, which signoff runs, let it pass: its LU.b flags only N+Activ that no part of the grown ties touches. A substrate tie row now takes the place of the gate strap in the middle gap of the bias's NMOS stack and in two gaps of bias_shared's (D D R | D D D D | R D D), which puts every part of a unit or dummy within 0.44 + 3 x 4 + 2 x 0.46 + 0.6 + 4 = 17.96 um of a tie. The first rows, 0.27 um from the units' Activ, put their pSD 0.24 um from the NMOS gates, under pSD.j1's 0.40 um in thick oxide (`signoff run signoff/bias.toml`); the rows now keep 0.44 um, and each makes its cell 0.74 um taller.
 - **Metal1 space to a substrate tie.** With xvcn moved under the gate-line tracks of bias_shared, its GB line sat 0.18 um from its own tie's Metal1 (M1.e, 0.22 um). The device moved up by 0.1 um.
 - **A row that took no supply.** riso's first configuration was refused because its deck never used `{vdd}`, which signoff asks of a bench judged at corners of supply. riso has no supply, and the row now gives that as its reason, since the corners bear on it through rhigh's process corner and temperature only.
 
