@@ -184,11 +184,15 @@ corner(IOTA_X, iota_integrator[1])
 horizontal(4, iota_integrator[1], iota_integrator[0], IOTA_X)
 
 # ICMP
+# ICMP leaves the bias 0.62 um below OUT's Metal4 run to the comparator, so it steps down right
+# beside the bias and runs along 1.36 um below OUT.
 icmp_bias = bias.at(101.8, 40.53)
 icmp_comparator = comparator.at(0.5, 27.0)
+icmp_y, icmp_jog_x = inn[1] - 1.36, 105.0
 stack(*icmp_bias, 1, 4)
 stack(*icmp_comparator, 3, 4, base=(0.15, 0.25))
-wire([icmp_bias, (ICMP_X, icmp_bias[1]), (ICMP_X, icmp_comparator[1]), icmp_comparator])
+wire([icmp_bias, (icmp_jog_x, icmp_bias[1]), (icmp_jog_x, icmp_y), (ICMP_X, icmp_y), (ICMP_X, icmp_comparator[1]),
+      icmp_comparator])
 
 # IFEED
 ifeed_bias = bias.at(101.3, 7.17)
