@@ -225,4 +225,4 @@ Five faults were shown; the macro answers A3 and A5, and A1, A2 and A4 belong to
      - The macro's budget counted the bias as gate area; drawn at the mirror arrays' pitch the bias alone takes about 13,500 um2.
      - costs margin
      - The bias was drawn first and the floorplan set from it; the integrator's bias legs were not shrunk.
-     - channel.area_um2 in signoff/channel.toml (32,988 um2, with bias_shared 42,340 um2 against 50,000 um2)
+     - channel.area_um2 in signoff/channel.toml (32,988 um2, with bias_shared 42,492 um2 against 50,000 um2)

@@ -103,11 +103,13 @@ Each drawn cell's own configuration passed DRC, LVS and its row at every corner,
 | iref_p | 1257 | source against the diode, mean ± 3 sigma of 30 samples, within ±1.2 % | -0.52 to +0.54 | -0.58 to +0.60 | -0.48 to +0.49 |
 | switch_pair | 1181 | steered charge error per pulse, ≤ 2 fC | 0.21 | 0.43 | 0.12 |
 | comparator | 2390 | hysteresis Δ, 60 to 150 mV | 109.4 | 91.1 | 122.7 |
-| bias_shared | 9352 | reference leg against IBIAS/4, mean ± 3 sigma of 30 samples, within ±1 % | -0.58 to +0.60 | -0.72 to +0.56 | -0.48 to +0.61 |
-| bias | 6288 | feed against half the shared PMOS diode, mean ± 3 sigma of 30 samples, within ±1 % | -0.50 to +0.49 | -0.53 to +0.52 | -0.49 to +0.48 |
+| bias_shared | 9504 | reference leg against IBIAS/4, mean ± 3 sigma of 30 samples, within ±1 % | -0.68 to +0.67 | -0.83 to +0.62 | -0.58 to +0.68 |
+| bias | 6365 | feed against half the shared PMOS diode, mean ± 3 sigma of 30 samples, within ±1 % | -0.49 to +0.49 | -0.52 to +0.51 | -0.47 to +0.47 |
 | riso | 270 | R_ISO, 60 to 160 kΩ | 99.98 | 145.2 | 65.65 |
 
-The macro (191.5 × 171.5 µm) and bias_shared beside it take 42,340 µm² against the 50,000 µm² of the plan's budget, and the eight drawn cells inside them 33,876 µm².
+The macro (191.5 × 171.5 µm) and bias_shared beside it take 42,492 µm² against the 50,000 µm² of the plan's budget, and the eight drawn cells inside them 34,105 µm².
+
+Since the run of 476e904 bias and bias_shared have substrate tie rows in their NMOS stacks (doc/failures.md). Their areas and rows above, and the two totals, are from the clean-clone run of 0822021, in which the configurations of every drawn cell and of the macro ended SIGNOFF PASS. The redrawn bias makes the extraction list the macro's devices in another order, so the fixed-seed mismatch draws of the converter's benches fall on other devices. The clean-clone run of 793a094, with the tie rows drawn and ICMP still routed 0.62 µm below OUT (3.12 fF between them in the merged extraction of `make extract`; 0.79 fF again since 0822021), gave every row of the converter's table within its last printed digit except these, each within its limit (tt, ss_cold, ff_hot at VINT 1.5 V): I+ - I- -0.92 to +1.04, -0.99 to +1.11 and -0.88 to +0.98 nA; Iref against IBIAS/8 -1.16 to +1.21, -1.35 to +1.22 and -1.04 to +1.18 %; SUM - VINT -4.9 to +4.7, -4.3 to +4.2 and -5.5 to +5.3 mV; Δ under mismatch 96.2 to 122.6, 78.2 to 104.1 and 109.4 to 135.9 mV; the same four rows at VINT 1.1 and 2.0 V alike, the widest SUM - VINT being -5.6 to +5.4 mV at ff_hot and 2.0 V; INL 0.0088, 0.0088 and 0.0077 nA; and 1.94 % between the model's and the transistors' changes of D at 0 nA. Its two spread rows gave no figure, because the passives bench failed to converge in one sample; 0822021 takes that bench's high swing limit last.
 
 ## Use
 
@@ -121,7 +123,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes.
+A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes. The clean-clone run of 793a094 took 2:32:13 on 8 cores of a slower machine, with 71,163 s of user time. On that machine the pulse bench at tt (`signoff sim signoff/ostium.toml pulse --corner tt`) took 274 s on the netlist of 793a094 and 284 s on that of 9c52871, run side by side, so the tie rows did not slow the benches; such a machine does not fit CI's 120 minutes either.
 
 The datasheet is doc/datasheet.md.
 

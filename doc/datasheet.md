@@ -29,7 +29,7 @@ The channel is drawn whole as one macro (layout/channel.py), which holds bias, R
 
 ![channel macro](figures/channel.png)
 
-The macro is 191.5 × 171.5 µm (32,988 µm² as signoff measures its layout), and bias_shared beside it 9,352 µm², 42,340 µm² in all against a budget of 50,000 µm² (`signoff run signoff/channel.toml`). bias_shared is placed below the macro's bottom edge, where its Metal2 gate lines meet the macro's at the same x. Its abstract (build/layout/channel.lef, written by the same script) has every pin below on the layer given, and obstructions over the whole macro from Metal1 to TopMetal1. xschem/channel.sym is its symbol, with the pins of blocks/channel.spice in the same order.
+The macro is 191.5 × 171.5 µm (32,988 µm² as signoff measures its layout), and bias_shared beside it 9,504 µm², 42,492 µm² in all against a budget of 50,000 µm² (`signoff run signoff/channel.toml`). bias_shared is placed below the macro's bottom edge, where its Metal2 gate lines meet the macro's at the same x. Its abstract (build/layout/channel.lef, written by the same script) has every pin below on the layer given, and obstructions over the whole macro from Metal1 to TopMetal1. xschem/channel.sym is its symbol, with the pins of blocks/channel.spice in the same order.
 
 | pin | edge | layer | centre (µm) | use |
 |---|---|---|---|---|
@@ -212,8 +212,8 @@ Noise current into Cint in each switch state, from `.noise` at tt. The input-ref
 | iref_p | ![iref_p](figures/iref_p.png) | 1257 |
 | switch_pair | ![switch_pair](figures/switch_pair.png) | 1181 |
 | comparator | ![comparator](figures/comparator.png) | 2390 |
-| bias_shared | ![bias_shared](figures/bias_shared.png) | 9352 |
-| bias | ![bias](figures/bias.png) | 6288 |
+| bias_shared | ![bias_shared](figures/bias_shared.png) | 9504 |
+| bias | ![bias](figures/bias.png) | 6365 |
 | riso | ![riso](figures/riso.png) | 270 |
 
 ## Limitations

@@ -39,7 +39,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Gate lines beside the switch drain straps.** In the first switch_pair layout each NMOS switch's gate line ran for about 8 um beside its own Metal1 strap to the cascode, 1.1 to 1.2 fF of gate-to-drain coupling, and the SINK and SOURCE tracks ran beside the dhigh and dlow tracks. Every pulse then carried about -0.4 fC, so pulse_charge was 0.418, 0.551 and 0.262 fC at tt, ss_cold and ff_hot (`signoff run signoff/switch_pair.toml`). Removing couplings from the extracted netlist one group at a time put the strap couplings first. Each switch's gate now leaves on the side away from its strap and the SINK and SOURCE tracks moved, and the row gives 0.21, 0.431 and 0.119 fC.
 - **Two drawings at once lost the kit's PCell code.** In a clean-clone CI run the iref_p_short_segment fault's build stopped with FileNotFoundError on the kit's preprocessed SVaricap module in the temporary folder, while another fault's build drew iref_n at the same time. The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, so concurrent KLayout runs delete each other's files. Three drawings started together 6 times failed once with the old rule. Each `make build/layout/CELL.gds` now runs KLayout with a temporary folder of its own, and the same test gave no failure in 15 drawings.
 - **Well ties too far from a long PMOS unit.** The bias cells' PMOS units are 90 um long, and the kit's DRC wants every part of a PMOS device within 20 um of a well tie. Ties at the row ends, as iref_p has them, would leave most of each unit out of reach. The ties in bias_shared and bias run along the rows, above and below the PMOS row, and the farthest dummy edge is 18.5 um from one.
-- **Substrate ties too far from the long NMOS units.** The bias cells' NMOS units are 96.68 um long, stacked six and ten high between dummies, and had substrate ties only at the row ends and beside the cascodes. That left the middle of every unit and dummy more than 20 um from a substrate tie (LU.b). The kit's KLayout deck, which signoff runs, let it pass: its LU.b flags only N+Activ that no part of the grown ties touches. A substrate tie row now takes the place of the gate strap in the middle gap of the bias's NMOS stack and in two gaps of bias_shared's (D D R | D D D D | R D D), which puts every part of a unit or dummy within 0.44 + 3 x 4 + 2 x 0.46 + 0.6 + 4 = 17.96 um of a tie. The first rows, 0.27 um from the units' Activ, put their pSD 0.24 um from the NMOS gates, under pSD.j1's 0.40 um in thick oxide (`signoff run signoff/bias.toml`); the rows now keep 0.44 um, and each makes its cell 0.74 um taller.
+- **Substrate ties too far from the long NMOS units.** The bias cells' NMOS units are 96.68 um long, stacked six and ten high between dummies, and had substrate ties only at the row ends and beside the cascodes. That left the middle of every unit and dummy more than 20 um from a substrate tie (LU.b). The kit's KLayout deck, which signoff runs, let it pass: its LU.b flags only N+Activ that no part of the grown ties touches. A substrate tie row now takes the place of the gate strap in the middle gap of the bias's NMOS stack and in two gaps of bias_shared's (D D R | D D D D | R D D), which puts every part of a unit or dummy within 0.44 + 3 x 4 + 2 x 0.46 + 0.6 + 4 = 17.96 um of a tie. The first rows, 0.27 um from the units' Activ, put their pSD 0.24 um from the NMOS gates, under pSD.j1's 0.40 um in thick oxide (`signoff run signoff/bias.toml`); the rows now keep 0.44 um, and each makes its cell 0.74 um taller. That lifted ICMP's landing on the bias to 0.62 um below OUT's Metal4 run to the comparator, 3.12 fF between them in the merged extraction of `make extract`; ICMP now steps down beside the bias and runs 1.36 um below OUT, 0.79 fF as before.
 - **Metal1 space to a substrate tie.** With xvcn moved under the gate-line tracks of bias_shared, its GB line sat 0.18 um from its own tie's Metal1 (M1.e, 0.22 um). The device moved up by 0.1 um.
 - **A row that took no supply.** riso's first configuration was refused because its deck never used `{vdd}`, which signoff asks of a bench judged at corners of supply. riso has no supply, and the row now gives that as its reason, since the corners bear on it through rhigh's process corner and temperature only.
 
@@ -88,6 +88,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Toggle count beyond 10 % once the model ran without noise.** With the agreement bench's model side noiseless, the count of changes of D at 0 nA left the toggle_agreement bound. The model switched the steered current at the CLK edge, but the flip-flop, level shifter, drivers and the cascodes' source nodes move it about 11 ns later at tt, so each switching cycle's step of OUT was 1.3 to 1.4 mV too large. The passives bench now measures this steering delay, the model switches its current that long after the comparator's delay, and the count is 97 against 105 (8.2 %).
 - **Edge-charge test blind to a swap.** The test of the charge at each edge of D used equal long-pulse charges for sink and source, so swapping the long-pulse halves passed. It now uses -0.12 and -0.19 fC and checks single edges, and each of four swaps fails it.
 - **Model tests broken by a new block bench.** Adding the capacitances bench to the model's block benches made a spread test fail with KeyError, since its canned bench results had no entry for it. The test's canned results now hold one.
+- **Passives bench stuck with the second macro at its high limit.** With the bias's tie rows the extraction lists the macro's devices in another order, and in one mismatch sample at tt of the spread bench (`signoff sim signoff/ostium.toml spread --corner tt --samples 30`) the operating points of xdut at OUT = VINT ± 0.2 V failed in every fallback, NaN on every node, while xover sat at its high swing limit. The same deck converged with xover at its low limit. The high limit is now taken at the end of the deck; the two macros share only ideal sources, and another sample gave every passives figure the same to its printed digits in both orders.
 
 ## Electrode potential
 
