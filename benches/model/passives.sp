@@ -126,9 +126,14 @@ if steered_na lt 100 or steered_na gt 150
 end
 
 * SWING LIMITS
-* The low limit here, the high one at the end.
+* The high limit is taken after a reset, which gives xover the starting guesses of that side.
 let out_low_v = v(out_over)
 print out_low_v
+alterparam low_limit=0
+reset
+op
+let out_high_v = v(out_over)
+print out_high_v
 
 * CINT
 alter vout acmag=1
@@ -229,15 +234,5 @@ else
   echo passives bench: the steered current did not follow Q
   quit 1
 end
-
-* HIGH SWING LIMIT
-* Taken last, after a reset that gives xover the starting guesses of that side, since with xover at
-* its high limit the operating points of xdut above may not converge. The two macros share only
-* ideal sources, so xdut's figures do not depend on xover's side.
-alterparam low_limit=0
-reset
-op
-let out_high_v = v(out_over)
-print out_high_v
 .endc
 .end
