@@ -37,7 +37,7 @@ EVEN_STEP = 2.5e-3  # SUM either side of balance in the passives bench (V)
 # keeps the last definition and the deck's own defaults would win otherwise.
 BENCHES = {
     "iref": ("benches/iref.sp", ("iplus_na", "iminus_na")),
-    "cmp": ("benches/cmp.sp", ("delta_mv", "offset_mv")),
+    "trip": ("benches/trip.sp", ("delta_mv", "offset_mv")),
     "ota": ("benches/ota.sp", ("offset_mv", "gain_db", "gm_us")),
     "passives": ("benches/model/passives.sp", ("r_iso_kohm", "c_out_pf", "ota_even_na", "out_low_v", "out_high_v",
                                                "ramp_delay_fall_ns", "ramp_delay_rise_ns", "steer_delay_fall_ns",
@@ -648,11 +648,12 @@ def measure(folder, pulse_charge=True):
     # The noise bench integrates from 0.1 Hz, so a white density gives its rms over the conversion's
     # bandwidth less that lowest frequency.
     density = window_noise(folder / "noise") / math.sqrt(bandwidth - noise.LOWEST_HZ)
-    iref, cmp, ota, passives, capacitances = (figures[name] for name in ("iref", "cmp", "ota", "passives", "capacitances"))
+    iref, trip, ota, passives, capacitances = (figures[name]
+                                               for name in ("iref", "trip", "ota", "passives", "capacitances"))
     pulse = figures.get("pulse", zero)
     return Parameters(
         i_plus=iref["iplus_na"] * 1e-9, i_minus=iref["iminus_na"] * 1e-9,
-        delta=cmp["delta_mv"] * 1e-3, offset=cmp["offset_mv"] * 1e-3,
+        delta=trip["delta_mv"] * 1e-3, offset=trip["offset_mv"] * 1e-3,
         delay=ramp_delay(passives["ramp_delay_fall_ns"] * 1e-9, passives["ramp_delay_rise_ns"] * 1e-9),
         steer_delay=steering_delay(passives["steer_delay_fall_ns"] * 1e-9, passives["steer_delay_rise_ns"] * 1e-9),
         gain=10 ** (ota["gain_db"] / 20), gm=ota["gm_us"] * 1e-6, ota_offset=ota["offset_mv"] * 1e-3,

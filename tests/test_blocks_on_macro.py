@@ -7,7 +7,7 @@ import pytest
 from ostium import merge
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("benches/cmp.sp", "benches/iref.sp", "benches/pulse.sp")
+DECKS = ("benches/cmp.sp", "benches/trip.sp", "benches/iref.sp", "benches/pulse.sp")
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INNER = re.compile(r"\bxdut\.(\w+)", re.I)
 
@@ -63,7 +63,8 @@ def test_every_inner_net_of_the_loop_exists_in_the_channel(deck, cells):
     assert names - flat_nets(cells, "channel") == set()
 
 
-ANALOG = {"benches/ota.sp": r"\bxchannel\.(\w+)", "benches/noise.sp": r"\bxchannel\.(\w+)",
+ANALOG = {"benches/ota.sp": r"\bxchannel\.(\w+)", "benches/offset.sp": r"\bxchannel\.(\w+)",
+          "benches/noise.sp": r"\bxchannel\.(\w+)",
           "benches/model/capacitances.sp": r"\bxchannel\.(\w+)", "benches/model/passives.sp": r"\b(?:xdut|xover)\.(\w+)"}
 
 

@@ -341,7 +341,7 @@ def test_spread_leaves_out_the_pulse_bench(monkeypatch, tmp_path):
     run = []
     passives = model.read_figures(open(f"{CASES}/model_passives.log").read(), model.BENCHES["passives"][1])
     capacitances = model.read_figures(open(f"{CASES}/model_capacitances.log").read(), model.BENCHES["capacitances"][1])
-    canned = {"iref": {"iplus_na": 125.0, "iminus_na": 125.0}, "cmp": {"delta_mv": 109.4, "offset_mv": -0.09},
+    canned = {"iref": {"iplus_na": 125.0, "iminus_na": 125.0}, "trip": {"delta_mv": 109.4, "offset_mv": -0.09},
               "ota": {"offset_mv": -0.02, "gain_db": 89.0, "gm_us": 39.5}, "passives": passives,
               "capacitances": capacitances, "noise": {}, "pulse": {name: 0.5 for name in model.BENCHES["pulse"][1]}}
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))

@@ -72,8 +72,8 @@ The figures below come from `bash .ci/run` in a clean clone of commit 476e904, r
 | setup / hold slack, worst of slow and fast with 5 % derate | ≥ 0 ns | 1900.04 / 0.11 | | | routed block | flow |
 | steered charge error per pulse of 1 to 8 cycles (own row, review R1) | ≤ 2 fC | 0.42 | 0.63 | 0.32 | M | pulse |
 | Iref against IBIAS/8, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.11 to +1.21 | -1.30 to +1.24 | -0.98 to +1.17 | M | iref |
-| SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -5.1 to +4.2 | -4.5 to +3.7 | -5.7 to +4.7 | M | ota |
-| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 96.2 to 123.1 | 78.1 to 104.5 | 109.4 to 136.5 | M | cmp |
+| SUM - VINT at zero input, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -5.1 to +4.2 | -4.5 to +3.7 | -5.7 to +4.7 | M | ota † |
+| Δ under mismatch, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 96.2 to 123.1 | 78.1 to 104.5 | 109.4 to 136.5 | M | cmp † |
 | WE move from RSTN's fall through 1 ms low at +80 nA to the next window's close (own row, review R5) | ≤ 1 mV | 0.06 | | | M, RTL | conv_rstn |
 | first window after that reset, \|error\| (own row, review R5) | ≤ 4 nA | 0.11 | | | M, RTL | conv_rstn |
 | conversion offset on the model, mean ± 3 sigma of 30 samples (own row) | within ±1.5 nA | -0.49 to +0.52 | | | m, M | spread |
@@ -86,8 +86,8 @@ The figures below come from `bash .ci/run` in a clean clone of commit 476e904, r
 | Iref against IBIAS/8 at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±2 % | -1.11 to +1.21 / -1.11 to +1.21 | -1.30 to +1.24 / -1.30 to +1.24 | -0.98 to +1.17 / -0.98 to +1.17 | M | iref |
 | OTA DC gain at VINT 1.1 / 2.0 V (own row) | ≥ 60 dB | 76.2 / 84.7 | 83.4 / 83.2 | 65.5 / 85.4 | M | ota |
 | loop phase margin at VINT 1.1 / 2.0 V (own row) | ≥ 60 deg | 89.3 / 89.7 | 81.1 / 81.6 | 104.6 / 104.8 | M | ota |
-| Δ at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 96.3 to 123.2 / 96.1 to 123.0 | 78.2 to 104.6 / 76.8 to 102.8 | 109.5 to 136.6 / 109.3 to 136.4 | M | cmp |
-| SUM - VINT at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -5.0 to +4.2 / -5.2 to +4.3 | -4.4 to +3.7 / -4.6 to +3.8 | -5.6 to +4.7 / -5.8 to +4.8 | M | ota |
+| Δ at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | 60 to 150 mV | 96.3 to 123.2 / 96.1 to 123.0 | 78.2 to 104.6 / 76.8 to 102.8 | 109.5 to 136.6 / 109.3 to 136.4 | M | cmp † |
+| SUM - VINT at VINT 1.1 / 2.0 V, mean ± 3 sigma of 30 samples (own row) | within ±10 mV | -5.0 to +4.2 / -5.2 to +4.3 | -4.4 to +3.7 / -4.6 to +3.8 | -5.6 to +4.7 / -5.8 to +4.8 | M | ota † |
 
 The 0.77 nA at ss_cold and +80 nA is the window error of a single 260-cycle window, whose charge balance gives 80.03 nA. One window can be off by up to one integrator step, (Iref + |Iin|)·Tclk, which is 0.80 nA in a window of 256 cycles. The charge balance takes Cint and the capacitance at SUM from the same run (2.752 and 2.323 pF at ss_cold, measured on the macro), and its remaining bound is at most 0.0007 nA in every conv run. The ota bench also prints the mid-band loop gain (11.5, 16.8 and 6.3 dB, that is gm·R_ISO of 2.1 at ff_hot) and the crossover (2.52, 3.01 and 2.08 MHz). The comparator's decision delay for 20 mV of overdrive is 385, 387 and 372 ns on the macro, and the comparator draws 0.68 µA (its own configuration at tt). The conv runs rebuilt -80.078, 0.000 and 79.887 nA at tt, and every loop run ended with no stray change of D and no flip rerun, with D high before the first rising CLK edge as the latches' initial state sets it. The whole conversion ran 2163 cycles at 64.1 cycles a minute, 34 minutes, beside the rest of the run, and the other loop runs went at 32 to 56 cycles a minute. The overload rows hold the first window after the return against the current that R_ISO delivered in it, because the 5 nF sensor gives back its overload charge through R_ISO over that window: against the base current itself that window is 9 to 35 nA off (datasheet, "Overload and recovery"). The integrator leaves its band in that overload only at ff_hot, so overload_hold runs there. Three planted faults were caught: iref_n_short_segment and iref_p_short_segment by iref_imbalance, through `make extract`, which draws the macro again from the faulted mirror, and logic_d_as_zero_one by logic_bench; iref_n_strap_short was caught by LVS and the iref_n row in iref_n's own configuration.
 
@@ -123,7 +123,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes. The clean-clone run of 793a094 took 2:32:13 on 8 cores of a slower machine, with 71,163 s of user time. On that machine the pulse bench at tt (`signoff sim signoff/ostium.toml pulse --corner tt`) took 274 s on the netlist of 793a094 and 284 s on that of 9c52871, run side by side, so the tie rows did not slow the benches; such a machine does not fit CI's 120 minutes either.
+A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes. The clean-clone run of 793a094 took 2:32:13 on 8 cores of a slower machine, with 71,163 s of user time. On that machine the pulse bench at tt (`signoff sim signoff/ostium.toml pulse --corner tt`) took 274 s on the netlist of 793a094 and 284 s on that of 9c52871, run side by side, so the tie rows did not slow the benches; such a machine does not fit CI's 120 minutes either. The mismatch rows of the electrode offset and the hysteresis now take their figures from short benches of their own: benches/offset.sp solves one macro's operating point in the mid arrangement of the ota bench, and benches/trip.sp is the cmp bench's triangle alone, with the same macro and so the same mismatch draws. The whole ota and cmp decks run at the nominal draws only, for the gain, stability, delay and kickback, and the model's block benches take the trip points from the trip deck. At nominal the two short benches print the whole decks' offsets and Δ to the printed digits at tt, ss_cold and ff_hot (`signoff sim signoff/ostium.toml offset --corner tt,ss_cold,ff_hot --samples 0`, and trip likewise), and four trip samples at ss_cold gave the cmp samples' Δ of the run of 793a094 within 0.2 µV. No whole CI run has been made with them yet, so the CI time of this layout is not known. † The mismatch rows marked so now read the offset and trip benches; their figures in the tables come from the whole ota and cmp decks in the run of 476e904. The trip bench takes the cmp bench's draws, and the offset bench's one macro takes other draws than the ota bench's mid copy: its 30 samples at ss_cold and VINT 2.0 V gave a mean of +0.67 mV and a sigma of 1.85 mV, -4.9 to +6.2 mV (`signoff sim signoff/ostium.toml offset --corner ss_cold --at vint=2.0 --samples 30`), against -4.6 to +3.8 mV from the ota bench.
 
 The datasheet is doc/datasheet.md.
 

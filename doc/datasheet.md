@@ -163,7 +163,7 @@ Each figure says where it comes from: **M** is the channel macro's flat extracti
 | largest move of WE from VINT in that overload | three corners | 9.4 | 13.0 | 17.0 | mV | M | overload |
 | charge balance over the whole overload, against the mean applied input | from the last rising edge of D before the step to the close of the first window after the return, three corners | 0.02 | 0.04 | 0.08 | nA | M | overload |
 | hysteresis Δ | three corners | 91.1 | 109.4 | 122.8 | mV | M | cmp |
-| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | 76.8 | | 136.6 | mV | M | cmp |
+| hysteresis Δ under mismatch | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | 76.8 | | 136.6 | mV | M | cmp ‡ |
 | comparator decision delay | 20 mV overdrive, three corners | 372 | 385 | 387 | ns | M | cmp |
 | comparator kickback per decision | into OUT, tt | −0.31 | | +0.29 | fC | M | cmp |
 | OTA DC gain | three corners | 88.8 | 89.0 | 89.1 | dB | M | ota |
@@ -172,7 +172,7 @@ Each figure says where it comes from: **M** is the channel macro's flat extracti
 | reference imbalance I+ − I− | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.06 | | +1.13 | nA | M | iref |
 | Iref against IBIAS/8 | 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −1.30 | | +1.24 | % | M | iref |
 | steered charge error per pulse | pulses of 1 to 8 cycles, three corners | 0.32 | 0.42 | 0.63 | fC | M | pulse |
-| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −5.8 | | +4.8 | mV | M | ota |
+| electrode offset SUM − VINT | zero input, 30 samples at each corner, mean ± 3σ, VINT 1.1, 1.5 and 2.0 V | −5.8 | | +4.8 | mV | M | ota ‡ |
 | input current noise, estimate | 61 Hz bandwidth of a 2048-cycle conversion, tt | | 8.3 | | pA rms | e, M | noise |
 | analog power | VDDA and IBIAS, 250 kHz, tt, 3.3 V | | 22.3 | | µW | M | power |
 | coupling from switching nets to SUM / OUT | extraction of the macro | | 1.24 / 154 | | aF | M | coupling (signoff/channel.toml) |
@@ -184,7 +184,7 @@ Each figure says where it comes from: **M** is the channel macro's flat extracti
 | window counter hold slack | slow and fast, 5 % derate | 0.11 | | 0.27 | ns | routed | flow |
 | window counter area | 428 cells, 59 flip-flops | | 132 × 132 | | µm | routed | flow |
 
-The typical column is the tt figure. In the rows marked x+s the cells were extracted one by one and joined by estimated wire loads, the netlist before the macro was drawn. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.7 times less often than a plain first-order loop at 0 nA and 2.0 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
+The typical column is the tt figure. ‡ From the whole ota and cmp decks in the clean-clone run of 476e904; the mismatch rows now read the offset bench (one macro, other mismatch draws) and the trip bench (the cmp bench's triangle, the same draws), which no whole CI run has made yet. In the rows marked x+s the cells were extracted one by one and joined by estimated wire loads, the netlist before the macro was drawn. The counter's slack is the worst at the fast corner (min) and at the slow corner (max), with no negative slack and no route or DRC violation. The hysteretic loop changes D 2.7 times less often than a plain first-order loop at 0 nA and 2.0 times less often at ±80 nA, which is the switching and kickback that the hysteresis saves.
 
 The window error of a single conversion stays within one integrator step over the window, (Iref + |Iin|)·Tclk over N cycles, which is up to 0.11 nA in a 2048-cycle conversion and 0.88 nA in the 256-cycle windows of the conv bench.
 

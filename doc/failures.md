@@ -68,6 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **First window after an overload against the applied current.** The first window after the return read 74.81 nA at tt with +50 nA applied (`signoff sim signoff/ostium.toml overload --corner tt --at iin=150n`), and 10.8 to 35.9 nA off at the three corners. The sensor capacitor gives back its overload charge through R_ISO during that window, and against the current that R_ISO delivered the window is within 0.39 nA. The overload_window row holds the window against that delivered current, and the datasheet gives the sensor network's settling.
 
 - **Whole conversion slowed by its own slots.** With the converter's run given ten slots on eight cores, so that the whole conversion starts with the first runs, a clean-clone CI run had the whole conversion at 20 cycles a minute after 18 minutes, with the drawn cells' runs and two loop runs of a review beside it, which would have taken it past 100 minutes. That run was stopped. Every long command bench but the whole conversion now runs at nice 10, so the whole conversion keeps a core.
+- **CI past its 120 minutes on a slower machine.** The clean-clone run of 793a094 took 2:32:13 on 8 cores with 71,163 s of user time, 7.8 cores on average, so the machine's cores, not the whole conversion, set its length. The mismatch rows of the electrode offset and the hysteresis ran the whole ota and cmp decks for each of their 270 samples: five macros, two operating points and two 481-point AC sweeps for one operating point's offset, and a delay, capacitance and kickback run after the triangle for two trip points. At ss_cold the five-macro operating points of most samples fell back to gmin stepping, twice a run (the run logs of that run's ota samples). The offset and the trip points now have benches of their own (benches/offset.sp, one macro and one operating point; benches/trip.sp, the triangle of benches/cmp.sp alone), and the whole decks run at the nominal draws for the rows that need them. At nominal both give the figures of the whole decks to the printed digits at tt, ss_cold and ff_hot (`signoff sim signoff/ostium.toml offset --corner tt,ss_cold,ff_hot --samples 0`, and trip likewise). Thirty offset samples at ss_cold and VINT 2.0 took 69 s of user time (`signoff sim signoff/ostium.toml offset --corner ss_cold --at vint=2.0 --samples 30 -j 5`), and twelve trip samples at ss_cold 375 s (`signoff sim signoff/ostium.toml trip --corner ss_cold --samples 4 -j 4`, which runs the three VINT settings). No whole CI run has been made with the two benches yet.
 
 - **Plain runs counted as samples.** The first ostium/loopspread.py took every run whose header named a seed as a mismatch sample, but signoff writes a seed into the plain runs' headers too, so `python3 -m ostium.loopspread build/sim/loopspread/spec/conv` stopped with "seed 1: two runs at 0 nA". It now takes only runs whose header loads the kit's mismatch libraries, and a test holds a plain run with a seed.
 
