@@ -9,7 +9,7 @@ ostium model bench: R_ISO, capacitance at OUT, OTA curvature, OUT's swing limits
 .include ../../blocks/switch_pair.spice
 .include ../../blocks/channel.spice
 .include sg13g2_stdcell.spice
-.param vdd=3.3 vddd=1.2 vint=1.5 low_limit=1
+.param vdd=3.3 vddd=1.2 vint=1.5 low_limit=1 cmp_high=1
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -64,8 +64,11 @@ xover vdda vddd 0 gb_over gpb_over vcp_over ibias_over vint we_over 0 d_high out
 .nodeset v(xdut.xintegrator_tail)={vint+0.5-0.5*step} v(xdut.xintegrator_mirror)={0.78-0.3*step}
 .nodeset v(xdut.xintegrator_foldl)={0.39+0.07*step} v(xdut.xintegrator_foldr)={0.39+0.07*step}
 .nodeset v(xdut.xintegrator_vcn)={1.05-0.27*step}
-.nodeset v(xdut.xcomparator_left)=0 v(xdut.xcomparator_right)={0.79-0.28*step}
-.nodeset v(xdut.xcomparator_gain)={vdd} v(xdut.xcomparator_shift)=0 v(xdut.cmp)={vddd}
+* The comparator's guesses follow the side of VINT that OUT is held on: CMP high below VINT
+* (cmp_high=1), low above it.
+.nodeset v(xdut.xcomparator_left)={(1-cmp_high)*0.89} v(xdut.xcomparator_right)={cmp_high*(0.79-0.28*step)}
+.nodeset v(xdut.xcomparator_gain)={cmp_high*vdd} v(xdut.xcomparator_shift)={(1-cmp_high)*vdd}
+.nodeset v(xdut.cmp)={cmp_high*vddd}
 .nodeset v(xdut.xswitch_pair_shifta)=0 v(xdut.xswitch_pair_shiftb)={vdd}
 .nodeset v(xdut.xswitch_pair_dhigh)={vdd} v(xdut.xswitch_pair_dlow)=0
 .nodeset v(xdut.xswitch_pair_sink_out)={0.99-0.25*step} v(xdut.xswitch_pair_sink_dump)={1.65-0.88*step}
@@ -159,6 +162,11 @@ ac lin 1 100k 100k
 let c_out_d_high_pf = -1e12*imag(i(vout))/(2*pi*100e3) - $cint
 print c_out_d_high_pf
 set cout_high = "$&c_out_d_high_pf"
+* The operating point above VINT starts from the comparator's guesses of that side, after a reset,
+* and the deck's own guesses come back for the runs that follow.
+alterparam cmp_high=0
+reset
+alter vout acmag=1
 alter vout dc = $out_d_low
 op
 ac lin 1 100k 100k
@@ -171,6 +179,8 @@ print c_out_pf
 * In the loop SUM sits 2.5 mV above or below its balance, the step of Iref over gm + 1/R_ISO. An
 * even-order term in the OTA's transfer then shifts its mean output current, and so the electrode,
 * which the offset at balance does not show.
+alterparam cmp_high=1
+reset
 alter vout acmag=0
 alter vout dc = $vi
 dc vsum $sum_low $sum_high 2.5m

@@ -109,7 +109,7 @@ Each drawn cell's own configuration passed DRC, LVS and its row at every corner,
 
 The macro (191.5 × 171.5 µm) and bias_shared beside it take 42,492 µm² against the 50,000 µm² of the plan's budget, and the eight drawn cells inside them 34,105 µm².
 
-Since the run of 476e904 bias and bias_shared have substrate tie rows in their NMOS stacks (doc/failures.md). Their areas and rows above, and the two totals, are from the clean-clone run of 0822021, in which the configurations of every drawn cell and of the macro ended SIGNOFF PASS; that run was stopped before the converter's configuration ended. The redrawn bias makes the extraction list the macro's devices in another order, so the fixed-seed mismatch draws of the converter's benches fall on other devices. The clean-clone run of 793a094, with the tie rows drawn and ICMP still routed 0.62 µm below OUT (3.12 fF between them in the merged extraction of `make extract`; 0.79 fF again since 0822021), gave every row of the converter's table within its last printed digit except these, each within its limit (tt, ss_cold, ff_hot at VINT 1.5 V): I+ - I- -0.92 to +1.04, -0.99 to +1.11 and -0.88 to +0.98 nA; Iref against IBIAS/8 -1.16 to +1.21, -1.35 to +1.22 and -1.04 to +1.18 %; SUM - VINT -4.9 to +4.7, -4.3 to +4.2 and -5.5 to +5.3 mV; Δ under mismatch 96.2 to 122.6, 78.2 to 104.1 and 109.4 to 135.9 mV; the same four rows at VINT 1.1 and 2.0 V alike, the widest SUM - VINT being -5.6 to +5.4 mV at ff_hot and 2.0 V; INL 0.0088, 0.0088 and 0.0077 nA; and 1.94 % between the model's and the transistors' changes of D at 0 nA. Its two spread rows gave no figure, because the passives bench found no operating point in one sample of 30; they stand in signoff/pending, and doc/failures.md says what was tried.
+Since the run of 476e904 bias and bias_shared have substrate tie rows in their NMOS stacks (doc/failures.md). Their areas and rows above, and the two totals, are from the clean-clone run of 0822021, in which the configurations of every drawn cell and of the macro ended SIGNOFF PASS; that run was stopped before the converter's configuration ended. The redrawn bias makes the extraction list the macro's devices in another order, so the fixed-seed mismatch draws of the converter's benches fall on other devices. The clean-clone run of 793a094, with the tie rows drawn and ICMP still routed 0.62 µm below OUT (3.12 fF between them in the merged extraction of `make extract`; 0.79 fF again since 0822021), gave every row of the converter's table within its last printed digit except these, each within its limit (tt, ss_cold, ff_hot at VINT 1.5 V): I+ - I- -0.92 to +1.04, -0.99 to +1.11 and -0.88 to +0.98 nA; Iref against IBIAS/8 -1.16 to +1.21, -1.35 to +1.22 and -1.04 to +1.18 %; SUM - VINT -4.9 to +4.7, -4.3 to +4.2 and -5.5 to +5.3 mV; Δ under mismatch 96.2 to 122.6, 78.2 to 104.1 and 109.4 to 135.9 mV; the same four rows at VINT 1.1 and 2.0 V alike, the widest SUM - VINT being -5.6 to +5.4 mV at ff_hot and 2.0 V; INL 0.0088, 0.0088 and 0.0077 nA; and 1.94 % between the model's and the transistors' changes of D at 0 nA. Its two spread rows gave no figure, because the passives bench found no operating point in one sample of 30 (doc/failures.md). With the comparator's starting guesses following OUT's side of VINT, `signoff sim signoff/ostium.toml spread --corner tt --samples 30 -j 8` on the netlist of 0822021 ran every sample: offset -0.46 to +0.52 nA and gain error -1.20 to +1.17 %, mean ± 3 sigma, within ±1.5 nA and ±2 %.
 
 ## Use
 

@@ -89,7 +89,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Toggle count beyond 10 % once the model ran without noise.** With the agreement bench's model side noiseless, the count of changes of D at 0 nA left the toggle_agreement bound. The model switched the steered current at the CLK edge, but the flip-flop, level shifter, drivers and the cascodes' source nodes move it about 11 ns later at tt, so each switching cycle's step of OUT was 1.3 to 1.4 mV too large. The passives bench now measures this steering delay, the model switches its current that long after the comparator's delay, and the count is 97 against 105 (8.2 %).
 - **Edge-charge test blind to a swap.** The test of the charge at each edge of D used equal long-pulse charges for sink and source, so swapping the long-pulse halves passed. It now uses -0.12 and -0.19 fC and checks single edges, and each of four swaps fails it.
 - **Model tests broken by a new block bench.** Adding the capacitances bench to the model's block benches made a spread test fail with KeyError, since its canned bench results had no entry for it. The test's canned results now hold one.
-- **Passives bench fails to start in one mismatch sample (open).** With the bias's tie rows the extraction lists the macro's devices in another order, and in one sample of 30 at tt the spread bench's passives deck finds no operating point of the macro at OUT = VINT ± 0.2 V: dynamic and true gmin stepping, source stepping and the transient start all give up, with NaN on every node, and the two spread rows get no figure (sample 6 in the clean-clone run of 793a094). Taking the swing limit of the second macro last moved the failure to sample 27 in the run of 0822021, and a reset before each of those operating points did not help sample 27, so the deck keeps its order. The rows stand in signoff/pending until the bench's start is mended.
+- **Passives bench fails to start in one mismatch sample.** With the bias's tie rows the extraction lists the macro's devices in another order, and in one sample of 30 at tt the spread bench's passives deck found no operating point of the macro at OUT = VINT + 0.2 V: dynamic and true gmin stepping, source stepping and the transient start all gave up, with NaN on every node, and the two spread rows got no figure (sample 6 in the clean-clone run of 793a094). Taking the swing limit of the second macro last moved the failure to sample 27 in the run of 0822021, and a reset before each of those operating points did not help sample 27. The deck guessed the comparator in its state below VINT for both sides, so above VINT Newton had to flip the latch from the wrong state. The comparator's guesses now follow a parameter for the side, and the operating point above VINT starts after a reset with the guesses of that side. The decks of samples 6 and 27, with their own headers and netlists, then ran through with no gmin steps, and sample 1 and the nominal ss_cold and ff_hot decks printed the figures of those runs to the printed digits. `signoff sim signoff/ostium.toml spread --corner tt --samples 30 -j 8` then ran all 30 samples.
 
 ## Electrode potential
 
