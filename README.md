@@ -123,7 +123,7 @@ The tests are the unit tests and `signoff run` on every configuration in signoff
 
     make test
 
-A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes. The clean-clone run of 793a094 took 2:32:13 on 8 cores of a slower machine, with 71,163 s of user time. On that machine the pulse bench at tt (`signoff sim signoff/ostium.toml pulse --corner tt`) took 274 s on the netlist of 793a094 and 284 s on that of 9c52871, run side by side, so the tie rows did not slow the benches; such a machine does not fit CI's 120 minutes either. The mismatch rows of the electrode offset and the hysteresis now take their figures from short benches of their own: benches/offset.sp solves one macro's operating point in the mid arrangement of the ota bench, and benches/trip.sp is the cmp bench's triangle alone, with the same macro and so the same mismatch draws. The whole ota and cmp decks run at the nominal draws only, for the gain, stability, delay and kickback, and the model's block benches take the trip points from the trip deck. At nominal the two short benches print the whole decks' offsets and Δ to the printed digits at tt, ss_cold and ff_hot (`signoff sim signoff/ostium.toml offset --corner tt,ss_cold,ff_hot --samples 0`, and trip likewise), and four trip samples at ss_cold gave the cmp samples' Δ of the run of 793a094 within 0.2 µV. No whole CI run has been made with them yet, so the CI time of this layout is not known. † The mismatch rows marked so now read the offset and trip benches; their figures in the tables come from the whole ota and cmp decks in the run of 476e904. The trip bench takes the cmp bench's draws, and the offset bench's one macro takes other draws than the ota bench's mid copy: its 30 samples at ss_cold and VINT 2.0 V gave a mean of +0.67 mV and a sigma of 1.85 mV, -4.9 to +6.2 mV (`signoff sim signoff/ostium.toml offset --corner ss_cold --at vint=2.0 --samples 30`), against -4.6 to +3.8 mV from the ota bench.
+A whole `bash .ci/run` took 64 minutes (1:03:34) in the clean-clone run of 476e904 on 8 cores, and 8.3 CPU-hours (29,509 s of user and 333 s of system time, 7.8 cores on average, from `/usr/bin/time -v`). The converter's configuration took 62 minutes of it, and the drawn cells' and the macro's configurations ran beside it in its first 16 minutes. The whole conversion starts with the converter's first runs and ran 2163 cycles at 64.1 cycles a minute, faster than the 58.7 of the run of cc4c6d2, where the cells were extracted one by one: the macro's merged extraction holds 140 devices. The time went up because the block benches now solve the whole macro in every run. Summed over runs, ota took 129 minutes (279 runs), cmp 101 (273 runs), the spread bench's 30 samples 59, the model 25, pulse 11 and iref 10, beside 85 minutes for the nine conv runs, 80 for the six overload runs, 59 for the three agreement runs, 34 for the whole conversion and 15 for conv_rstn. The agreement runs repeat the tt conv runs, because the specification's table holds the conversion and the model's agreement on two benches and signoff's benches share no results. The run of cc4c6d2 took 41:23 and 5.4 CPU-hours. A machine with 2 cores must run the same 8.3 CPU-hours, which does not fit CI's 120 minutes. The clean-clone run of 793a094 took 2:32:13 on 8 cores of a slower machine, with 71,163 s of user time. On that machine the pulse bench at tt (`signoff sim signoff/ostium.toml pulse --corner tt`) took 274 s on the netlist of 793a094 and 284 s on that of 9c52871, run side by side, so the tie rows did not slow the benches; such a machine does not fit CI's 120 minutes either. The mismatch rows of the electrode offset and the hysteresis now take their figures from short benches of their own: benches/offset.sp solves one macro's operating point in the mid arrangement of the ota bench, and benches/trip.sp is the cmp bench's triangle alone, with the same macro and so the same mismatch draws. The whole ota and cmp decks run at the nominal draws only, for the gain, stability, delay and kickback, and the model's block benches take the trip points from the trip deck. At nominal the two short benches print the whole decks' offsets and Δ to the printed digits at tt, ss_cold and ff_hot (`signoff sim signoff/ostium.toml offset --corner tt,ss_cold,ff_hot --samples 0`, and trip likewise), and four trip samples at ss_cold gave the cmp samples' Δ of the run of 793a094 within 0.2 µV. No whole CI run has been made with them yet, so the CI time of this layout is not known. † The mismatch rows marked so now read the offset and trip benches; their figures in the tables come from the whole ota and cmp decks in the run of 476e904. The trip bench takes the cmp bench's draws, and the offset bench's one macro takes other draws than the ota bench's mid copy: its 30 samples at ss_cold and VINT 2.0 V gave a mean of +0.67 mV and a sigma of 1.85 mV, -4.9 to +6.2 mV (`signoff sim signoff/ostium.toml offset --corner ss_cold --at vint=2.0 --samples 30`), against -4.6 to +3.8 mV from the ota bench. Over all nine settings (`signoff sim signoff/ostium.toml offset --corner tt,ss_cold,ff_hot --at vint=1.1,1.5,2.0 --samples 30 -j 8`, 395 s of user time for the 270 runs) every sample converged, and the widest was -5.5 to +7.2 mV at ff_hot and 2.0 V, within ±10 mV.
 
 The datasheet is doc/datasheet.md.
 
